@@ -1,0 +1,32 @@
+# cedcap build: schematics, netlists and the calibration logic
+CELLS := bias vmid ota1 ota2 core sw dac comp
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+
+SCHEMATICS := $(CELLS:%=xschem/%.sch)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all schematics netlists rtl clean
+all: netlists rtl
+
+schematics: $(SCHEMATICS)
+netlists: $(NETLISTS)
+
+# Schematics are typed out from the device lists and committed
+xschem/%.sch: xschem/%.cell tools/schematic.py
+	python3 tools/schematic.py $< $@
+
+# xschem needs its own folder under HOME, which may be empty in CI
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+rtl: build/rtl/cal_sar.vvp
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+clean:
+	rm -rf build

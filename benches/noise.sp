@@ -1,0 +1,53 @@
+* cedcap port noise current, and the sense node's noise in calibration mode
+.include netlist/cedcap_analog.sp
+.option sparse
+
+.param calmode=0
+
+* supplies and bias
+Vdd vdd 0 DC {vdd}
+Vbench vbench 0 DC {vdd}
+Ibias vbench ibias DC 10u
+Ribias vbench ibias 10Meg
+
+* logic held at code 128, in normal or calibration mode
+Ecalin calin 0 vdd 0 {calmode}
+xbcal cal calin vdd 0 sg13g2_buf_1
+xbres res 0 vdd 0 sg13g2_buf_1
+xbstb stb 0 vdd 0 sg13g2_buf_1
+xbhalf half calin vdd 0 sg13g2_buf_1
+xbd7 d7 vdd vdd 0 sg13g2_buf_1
+xbd6 d6 0 vdd 0 sg13g2_buf_1
+xbd5 d5 0 vdd 0 sg13g2_buf_1
+xbd4 d4 0 vdd 0 sg13g2_buf_1
+xbd3 d3 0 vdd 0 sg13g2_buf_1
+xbd2 d2 0 vdd 0 sg13g2_buf_1
+xbd1 d1 0 vdd 0 sg13g2_buf_1
+xbd0 d0 0 vdd 0 sg13g2_buf_1
+
+* port shorted to mid-supply at AC; the current through the short is read as a voltage
+Vport src 0 DC {vdd/2} AC 1
+Vsense src port 0
+Hsense isc 0 Vsense 1
+
+xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp cedcap_analog
+xbcmp cmpo cmp vdd 0 sg13g2_buf_1
+
+.control
+noise v(isc) Vport dec 10 1k 10meg
+meas noise in_noise find onoise_spectrum at=100k
+let in_pa = in_noise * 1e12
+echo "in_pa = $&in_pa"
+destroy all
+
+* The sense node integrates in calibration, so its current noise is its voltage noise times w C.
+alterparam calmode = 1
+reset
+noise v(xdut.sense) Vport dec 10 10k 10meg
+meas noise sense_noise find onoise_spectrum at=100k
+let sense_current = sense_noise * 2 * pi * 100k * 2.05p
+let decision_noise_na = sense_current * sqrt(1 / (2 * 3.2u)) * 1e9
+let sense_pa = sense_current * 1e12
+echo "sense_noise_pa = $&sense_pa"
+echo "decision_noise_na = $&decision_noise_na"
+.endc

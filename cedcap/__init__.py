@@ -1,0 +1,1 @@
+"""cedcap measurement code: capacitance, phase and offset from ngspice data."""

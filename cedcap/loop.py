@@ -1,0 +1,58 @@
+"""Post script of the loop bench: loop gain by Tian's method and its phase margin, worst over the cases."""
+import sys
+
+import numpy as np
+
+from . import measure
+
+CASES = ["r1k", "r10k", "current", "r1k_c2p", "r10k_c2p", "current_c2p", "calibration"]
+
+
+def tian(voltage_run, current_run):
+    """Return ratio from a voltage-injection and a current-injection run.
+
+    Each run gives the voltage at the injection node (driver side of the probe) and the current
+    through the probe's voltage source. A positive real value at low frequency is negative feedback.
+    """
+    v1, i1 = voltage_run
+    v2, i2 = current_run
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees at the first unity-gain crossing, and that frequency."""
+    gain = np.asarray(gain)
+    if gain[0].real <= 0:
+        raise measure.MeasureError(f"the loop gain at {freq[0]:g} Hz is {gain[0]:.3g}, not negative feedback")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise measure.MeasureError(f"the loop gain is {magnitude[0]:.3g} at {freq[0]:g} Hz, below unity")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise measure.MeasureError("the loop gain never falls below unity in the sweep")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    share = (np.log(magnitude[k - 1])) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossover = 10 ** (np.log10(freq[k - 1]) + share * (np.log10(freq[k]) - np.log10(freq[k - 1])))
+    return 180 + phase[k - 1] + share * (phase[k] - phase[k - 1]), crossover
+
+
+def main():
+    folder = measure.run_folder()
+    margins = []
+    for case in CASES:
+        runs = [measure.read_wrdata(folder / f"loop_{case}_{kind}.txt", ["v", "i"]) for kind in "vi"]
+        freq = runs[0]["scale"]
+        margin, crossover = phase_margin(freq, tian((runs[0]["v"], runs[0]["i"]), (runs[1]["v"], runs[1]["i"])))
+        measure.report(f"pm_{case}_deg", margin)
+        measure.report(f"fc_{case}_mhz", crossover / 1e6)
+        margins.append(margin)
+    measure.report("pm_deg", measure.lowest(margins))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"loop: {error}")

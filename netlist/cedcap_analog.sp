@@ -1,0 +1,23 @@
+* cedcap analog part: bias, mid-supply buffers, OTA1, OTA2, core, switches, trim DAC, comparator
+
+.subckt cedcap_analog VDD VSS IBIAS PORT CAL RES STB HALF D7 D6 D5 D4 D3 D2 D1 D0 CMP
+xbias VDD VSS IBIAS IB_OTA1 IB_OTA2 IB_VMID IB_DAC bias
+xvmid VDD VSS IB_VMID VMID VRST vmid
+xota1 VDD VSS IB_OTA1 VMID X O1 ota1
+xota2 VDD VSS IB_OTA2 O1 X OUT ota2
+xcore CT X O1 SENSE REF VSS core
+xsw VDD VSS VMID VRST CAL RES PORT CT X O1 OUT SENSE REF sw
+xdac VDD VSS IB_DAC D7 D6 D5 D4 D3 D2 D1 D0 HALF OUT dac
+xcomp VDD VSS SENSE REF STB CMP comp
+
+* estimated wire loads
+cwport PORT VSS 50f
+cwct CT VSS 30f
+cwx X VSS 30f
+cwo1 O1 VSS 30f
+cwout OUT VSS 30f
+cwvmid VMID VSS 50f
+cwvrst VRST VSS 50f
+cwsense SENSE VSS 20f
+cwref REF VSS 20f
+.ends cedcap_analog
