@@ -30,3 +30,18 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 
 clean:
 	rm -rf build
+
+# main job: the whole circuit calibrates and multiplies at typical
+.PHONY: top check test
+top: all
+	signoff sim signoff/cedcap.toml top --corner tt --samples 0
+
+test:
+	python3 -m pytest -q tests
+
+# CI: measurement tests, then every configuration in signoff/
+check: all test
+	@echo "signoff/pending:"; cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done

@@ -2,14 +2,14 @@
 .include netlist/cedcap_analog.sp
 
 * supplies and bias
-Vdd vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vdd vdd 0 DC {vdd}
 Vbench vbench 0 DC {vdd}
 Ibias vbench ibias DC 10u
 Ribias vbench ibias 10Meg
 
-* logic held in normal mode, code 128
+* logic held in normal mode, code 128, sense and reference nodes held at VRST
 xbcal cal 0 vdd 0 sg13g2_buf_1
-xbres res 0 vdd 0 sg13g2_buf_1
+xbres res vdd vdd 0 sg13g2_buf_1
 xbstb stb 0 vdd 0 sg13g2_buf_1
 xbhalf half 0 vdd 0 sg13g2_buf_1
 xbd7 d7 vdd vdd 0 sg13g2_buf_1

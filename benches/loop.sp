@@ -9,10 +9,10 @@ Vbench vbench 0 DC {vdd}
 Ibias vbench ibias DC 10u
 Ribias vbench ibias 10Meg
 
-* logic held at code 128, in normal or calibration mode
+* logic held at code 128, sense and reference nodes at VRST, in normal or calibration mode
 Ecalin calin 0 vdd 0 {calmode}
 xbcal cal calin vdd 0 sg13g2_buf_1
-xbres res 0 vdd 0 sg13g2_buf_1
+xbres res vdd vdd 0 sg13g2_buf_1
 xbstb stb 0 vdd 0 sg13g2_buf_1
 xbhalf half calin vdd 0 sg13g2_buf_1
 xbd7 d7 vdd vdd 0 sg13g2_buf_1
@@ -56,35 +56,24 @@ cwsense sense 0 20f
 cwref ref 0 20f
 
 .control
-let cases = 0
-foreach case r1k r10k current r1k_c2p r10k_c2p current_c2p calibration
-  if $case eq 'r1k' or $case eq 'r1k_c2p'
-    alterparam rsource = 1k
-  end
-  if $case eq 'r10k' or $case eq 'r10k_c2p'
-    alterparam rsource = 10k
-  end
-  if $case eq 'current' or $case eq 'current_c2p' or $case eq 'calibration'
-    alterparam rsource = 1T
-  end
-  alterparam cport = 1f
-  if $case eq 'r1k_c2p' or $case eq 'r10k_c2p' or $case eq 'current_c2p'
-    alterparam cport = 2p
-  end
-  alterparam calmode = 0
-  if $case eq 'calibration'
-    alterparam calmode = 1
-  end
+set names = ( r1k r10k current r1k_c2p r10k_c2p current_c2p calibration )
+set rvalues = ( 1k 10k 1T 1k 10k 1T 1T )
+set cvalues = ( 1f 1f 1f 2p 2p 2p 1f )
+set modes = ( 0 0 0 0 0 0 1 )
+foreach case 1 2 3 4 5 6 7
+  alterparam rsource = $rvalues[$case]
+  alterparam cport = $cvalues[$case]
+  alterparam calmode = $modes[$case]
   alterparam vac = 1
   alterparam iac = 0
   reset
   ac dec 20 1k 2G
-  wrdata loop_{$case}_v.txt v(o1a) i(vinj)
+  wrdata loop_{$names[$case]}_v.txt v(o1a) i(vinj)
   alterparam vac = 0
   alterparam iac = 1
   reset
   ac dec 20 1k 2G
-  wrdata loop_{$case}_i.txt v(o1a) i(vinj)
+  wrdata loop_{$names[$case]}_i.txt v(o1a) i(vinj)
   destroy all
 end
 .endc

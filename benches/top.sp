@@ -8,7 +8,7 @@ Ibias vbench ibias 10u
 Ribias vbench ibias 10Meg
 Vclk clksrc 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clksrc clk 100
-Vrst rstsrc 0 PWL(0 0 1u {vdd} 3u {vdd} 3.001u 0)
+Vrst rstsrc 0 PWL(0 0 1u {vdd} 6u {vdd} 6.001u 0)
 Rrst rstsrc rst 100
 
 * port driven through 1 kohm by the loop's bias and 20 mV at 100 kHz
@@ -21,6 +21,6 @@ xload doneo done vdd 0 sg13g2_buf_1
 
 .save v(port) i(vsense) v(done) v(rst)
 .control
-tran 5n 62u 0 5n
+tran 5n 65u 0 5n
 wrdata top.txt v(rst) v(done) v(port) i(vsense)
 .endc

@@ -5,19 +5,21 @@ import numpy as np
 
 from . import measure
 
+RELEASE_BEFORE_S = 5e-9
+
 
 def overshoot_pct(time, node, start, stop):
-    """Overshoot of a node kicked at start and left to settle until stop, in percent of the kick.
+    """Overshoot of a node stepped at start, in percent of the step, against its value at stop.
 
-    The node's value just before start is its rest level. The kick is the largest excursion from
-    rest; the overshoot is the largest excursion on the other side of rest after the kick.
+    The kick is the largest excursion from the final value; the overshoot is the largest
+    excursion on the other side of the final value after the kick.
     """
     time, node = np.asarray(time), np.asarray(node)
-    rest = float(np.interp(start, time, node))
+    final = float(np.interp(stop, time, node))
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 3:
         raise measure.MeasureError(f"too few points from {start:g} to {stop:g} s")
-    deviation = node[window] - rest
+    deviation = node[window] - final
     peak = int(np.argmax(np.abs(deviation)))
     kick = deviation[peak]
     if kick == 0:
@@ -39,15 +41,18 @@ def figures(time, reset, vrst, vmid, x, vdd):
         after = fall
     if len(rises) < 2:
         raise measure.MeasureError(f"{len(rises)} reset pulses found, at least two are needed")
-    period = rises[1] - rises[0]
-    overshoot, vrst_left, x_left = [], [], []
+    overshoot, disturbance, vrst_left, x_left = [], [], [], []
     for rise, fall in zip(rises, falls):
-        settle = min(rise + period, time[-1])
-        overshoot += [overshoot_pct(time, vrst, rise, settle), overshoot_pct(time, vmid, rise, settle)]
-        vrst_left.append(float(np.interp(fall, time, vrst) - np.interp(fall, time, vmid)) * 1e3)
-        x_left.append(float(np.interp(fall, time, x) - np.interp(fall, time, vmid)) * 1e3)
+        release = fall - RELEASE_BEFORE_S
+        overshoot.append(overshoot_pct(time, vrst, rise, release))
+        rest = float(np.interp(rise, time, vmid))
+        window = (time >= rise) & (time <= release)
+        disturbance.append(measure.largest_magnitude(vmid[window] - rest) * 1e3)
+        vrst_left.append(float(np.interp(release, time, vrst) - np.interp(release, time, vmid)) * 1e3)
+        x_left.append(float(np.interp(release, time, x) - np.interp(release, time, vmid)) * 1e3)
     return {
         "overshoot_pct": measure.highest(overshoot),
+        "vmid_disturbance_mv": measure.largest_magnitude(disturbance),
         "vrst_release_mv": measure.largest_magnitude(vrst_left),
         "x_release_mv": measure.largest_magnitude(x_left),
     }

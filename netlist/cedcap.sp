@@ -1,4 +1,5 @@
 * cedcap: analog part with its calibration logic
+.include cedcap_analog.sp
 
 .subckt cedcap VDD VSS IBIAS CLK RST PORT DONE
 

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 // Offset trim sequencer for cedcap.
 // After reset falls, the analog part is put in calibration mode and left 32 cycles to settle.
 // Each of the 8 bits, MSB first, is tried by resetting the sense and reference nodes for 4
@@ -107,7 +107,8 @@ module cal_sar (
 
   assign cal  = (state != IDLE) && (state != HOLD);
   assign half = cal;
-  assign res  = (state == RESET);
+  // Outside calibration the sense and reference nodes are held at VRST, so they never float.
+  assign res  = (state == RESET) || !cal;
   assign stb  = (state == STROBE);
   assign done = (state == HOLD);
 

@@ -122,6 +122,14 @@ def test_overshoot_of_a_ringing_node():
     assert vmid.overshoot_pct(time, 1.2 - node, 0.999e-6, 3e-6) == pytest.approx(expected, rel=0.02)
 
 
+def test_overshoot_is_taken_against_the_final_value():
+    from cedcap import vmid
+    time = np.linspace(0, 3e-6, 3001)
+    # kicked to 0.8, settling without ringing to a new level of 0.63
+    node = np.where(time >= 1e-6, 0.63 + 0.17 * np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9), 0.6)
+    assert vmid.overshoot_pct(time, node, 1e-6, 3e-6) == pytest.approx(0.0, abs=1e-9)
+
+
 def test_no_overshoot_for_a_plain_decay():
     from cedcap import vmid
     time = np.linspace(0, 3e-6, 3001)
