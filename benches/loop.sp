@@ -67,12 +67,12 @@ foreach case 1 2 3 4 5 6 7
   alterparam vac = 1
   alterparam iac = 0
   reset
-  ac dec 20 1k 2G
+  ac dec 100 1k 2G
   wrdata loop_{$names[$case]}_v.txt v(o1a) i(vinj)
   alterparam vac = 0
   alterparam iac = 1
   reset
-  ac dec 20 1k 2G
+  ac dec 100 1k 2G
   wrdata loop_{$names[$case]}_i.txt v(o1a) i(vinj)
   destroy all
 end

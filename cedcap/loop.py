@@ -20,22 +20,30 @@ def tian(voltage_run, current_run):
 
 
 def phase_margin(freq, gain):
-    """Phase margin in degrees at the first unity-gain crossing, and that frequency."""
-    gain = np.asarray(gain)
+    """Phase margin in degrees, the lowest over every unity-gain crossing, and that crossing's frequency.
+
+    The phase is unwrapped from the lowest frequency, so a loop whose gain comes back above unity
+    after its first crossing is judged at each later crossing too.
+    """
+    freq, gain = np.asarray(freq, dtype=float), np.asarray(gain)
     if gain[0].real <= 0:
         raise measure.MeasureError(f"the loop gain at {freq[0]:g} Hz is {gain[0]:.3g}, not negative feedback")
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise measure.MeasureError(f"the loop gain is {magnitude[0]:.3g} at {freq[0]:g} Hz, below unity")
-    below = np.nonzero(magnitude < 1)[0]
-    if not len(below):
-        raise measure.MeasureError("the loop gain never falls below unity in the sweep")
-    k = below[0]
+    if magnitude[-1] >= 1:
+        raise measure.MeasureError(f"the loop gain is {magnitude[-1]:.3g} at {freq[-1]:g} Hz, the end of the sweep")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * np.round(phase[0] / 360)
-    share = (np.log(magnitude[k - 1])) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    crossover = 10 ** (np.log10(freq[k - 1]) + share * (np.log10(freq[k]) - np.log10(freq[k - 1])))
-    return 180 + phase[k - 1] + share * (phase[k] - phase[k - 1]), crossover
+    above = magnitude >= 1
+    worst = None
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+        crossover = 10 ** (np.log10(freq[k]) + share * (np.log10(freq[k + 1]) - np.log10(freq[k])))
+        margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossover)
+    return worst
 
 
 def main():

@@ -44,5 +44,20 @@ def test_positive_feedback_fails():
 
 def test_gain_that_never_crosses_fails():
     freq = np.logspace(3, 6, 201)
-    with pytest.raises(measure.MeasureError, match="never falls below unity"):
+    with pytest.raises(measure.MeasureError, match="end of the sweep"):
         loop.phase_margin(freq, two_pole(freq, 1e4, 4e3, 30e6))
+
+
+def test_a_later_crossing_is_judged():
+    # crosses unity near 20 MHz with a good margin, then a resonance at 80 MHz lifts it to 2
+    freq = np.logspace(3, 10, 2801)
+    s = 2j * math.pi * freq
+    w0 = 2 * math.pi * 80e6
+    peak = 1 + 0.8 * w0 ** 2 / (s ** 2 + s * w0 / 10 + w0 ** 2) - 0.8 / (1 + s / w0 * 0.01)
+    gain = 0.5 * two_pole(freq, 1e4, 4e3, 1e9) * peak
+    early = freq < 50e6
+    first_margin, first_crossover = loop.phase_margin(np.append(freq[early], 1e10), np.append(gain[early], 0.1))
+    margin, crossover = loop.phase_margin(freq, gain)
+    assert first_crossover < 40e6 and first_margin > 70
+    assert 70e6 < crossover < 100e6
+    assert margin < 0

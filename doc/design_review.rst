@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan, and
+again later from the plan and specification alone. This table keeps each finding, what was done
+about it and the run that covers it. Figures are from the schematic, at the corners of the
+specification, from the runs named (``sim BENCH`` is ``signoff sim signoff/cedcap.toml BENCH``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 1
+     - OTA1's loop also closes through OTA2, the port and the core, with a feedback factor near 1
+       when the port is driven through 10 kohm or by a current.
+     - high
+     - OTA1 compensated for unity feedback. C_sense is switched off the port in normal mode.
+       Not yet enough: with a current-driven port the OTA2 path resonates near 80 to 90 MHz,
+       because OTA2's common-mode current (from the 5 pF on R_k's centre tap) reaches OUT through
+       two copy paths that do not match at high frequency. Open.
+     - loop bench, seven cases, every unity crossing judged. At tt: 83 deg through 1 kohm,
+       -17 deg through 10 kohm at a second crossing near 89 MHz, unstable with a current
+       (-72.5 deg), 78 deg in calibration mode. Row pending.
+   * - 2
+     - p-type followers at VMID have no headroom at slow.
+     - high
+     - n-type long-channel followers with their body on their source.
+     - ota2 bench headroom_mv: 28 mV at slow with 40 mV on O1, 19 mV at tt. At fast the X-side
+       shunt cuts off with 40 mV of input, against about 9 mV in use.
+   * - 3
+     - A reset of C_sense from a rail moves the shared VMID, which leaks through R into OUT
+       multiplied by k.
+     - high
+     - R shorted by S_R in calibration, separate VRST buffer, REF on a matched 2 pF capacitor
+       reset and released with OUT.
+     - vmid bench, DAC at full scale so SENSE runs to each rail before each reset: VMID moves by
+       at most 5 mV, X by at most 0.12 mV at release, VRST does not overshoot. VRST sits 31 to
+       49 mV off VMID at release while the full-scale DAC current flows into it, common to both
+       comparator inputs.
+   * - 4
+     - A port pushed to a rail during calibration leaks through the open S_core into X.
+     - high
+     - S_core, and S_out as well, are T-switches with their middle on VMID while open.
+     - sim cal ``--at pull=-1,0,1`` at tt: 7.2 nA after trim in all three, the same code. Not yet
+       run at fast.
+   * - 5
+     - Minimum-length transmission gates are below threshold at mid-supply at slow.
+     - medium
+     - Switch devices of 0.5 um, sized for on-resistance at slow.
+     - sw bench at slow: S_core 1.34 kohm (limit 2), S_reset 1.9 kohm (limit 5).
+   * - 6
+     - The trimmed-offset budget left out DAC DNL, the larger C_sense at slow and decision noise.
+     - medium
+     - DAC DNL target 0.3 LSB, R shorted in calibration, decision noise estimated.
+     - dac bench DNL 0.01 to 0.04 LSB (nominal, no mismatch run). noise bench in calibration mode:
+       20 pA/rtHz into the sense node at tt, so about 8 nA rms over the 32-cycle window, an
+       estimate from .noise (ngspice's transient is noiseless). cal bench at slow over 30 samples.
+   * - 7
+     - S_short's leakage appears at the port multiplied by 1 + k.
+     - medium
+     - S_short small and long.
+     - sw bench at fast: about 2 fS across S_short, 0.2 pS at the port. ac bench gport_us 0.55 at
+       fast.
+   * - 8
+     - The cal bench with a 10 kohm port needs about 90 us, so CI would run too long.
+     - medium
+     - Offsets read through a 1 kohm port source.
+     - Run times in the README. The port needs about 8 us after the supply ramp to settle to
+       a nA through 1 kohm at slow, so RST is held for 9 us.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 1
+     - With 2 pF of driving stage, next stage and wiring on the port, the port pole falls below
+       three times OTA1's GBW and the margin to about 30 deg.
+     - high
+     - The datasheet's maximum external port capacitance is 2 pF, applied in the loop bench with
+       zero. Held: gm2/C_port is about 39 MHz with 2 pF, under the 3 x 40 MHz that the plan
+       asks, so gm2 at most 500 uS, 2 pF and a GBW of 40 MHz at slow cannot all hold without a
+       lead in the loop. Open.
+     - loop bench 2 pF cases: 47 deg through 10 kohm and 36 deg with a current at tt, 22.5 deg
+       with a current at fast. Row pending.
+   * - 2
+     - A fixed half-LSB offset in the DAC does not centre the SAR residue, which then spans a full
+       LSB on one side.
+     - high
+     - The logic drives HALF only while bits are tried, and the DAC sinks half an LSB while it is
+       high. The held code has no offset, so the residue spans -11.7 to +11.7 nA.
+     - tests/test_sar.py runs the logic in Icarus against an ideal comparator and DAC, at both
+       residue extremes and both ends of the trim range. dac bench: the HALF step is -10.9 to
+       -11.1 nA at the three corners.
+
+Attempts on the OTA1 loop
+-------------------------
+
+Each was simulated on the schematic with the loop bench's seven cases and the worst margin kept.
+
+* OTA2 without the 5 pF on R_k's centre tap: the resonance is damped (58 deg with a current at
+  tt, 50 deg at fast), but the 2 pF cases fall to 32 deg at tt and 15 deg at fast, and the
+  followers then oscillate in common mode.
+* 5 pF from the core's port side onto O1, as a lead: 49 deg at tt, 26 deg at fast, because the lag
+  moves to OTA1's output pole.
+* 1 pF across R_k, with 1 kohm in series on each side: 55.7 deg at tt, 43.8 deg at fast, where
+  a peak of 1.36 at 63 MHz remains.
+
+What is left to try is a faster OTA2 whose two copy paths match (both through the same number of
+mirrors), or an OTA1 output stage that can drive a lead capacitor from the port side. Both cost
+current, and the supply has about 50 uA of room at tt.

@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each entry is a failure met while designing cedcap, with its cause and the fix. Figures are from
+schematic simulations at the corner named.
+
+Whole circuit
+-------------
+
+Calibration run voided by the co-simulation
+   The Icarus shim printed "time reversal" whenever ngspice stepped back by more than one Verilog
+   tick after a rejected time step (1.3 ps at 17 us in the first cal run at tt), and the run was
+   discarded. The logic now uses a 1 ns time precision, so such steps stay inside one tick. The
+   logic only acts on 100 ns clock edges.
+
+Operating point did not converge in the ac and loop benches
+   SENSE and REF had no DC path in normal mode (a capacitor, a comparator gate and open switches),
+   so gmin and source stepping failed and the loop bench stopped. The logic now holds RES high
+   whenever it is not calibrating, so both nodes sit on VRST outside calibration and never float.
+
+Supply at zero in the operating point
+   A PWL supply ramp has the value 0 at t = 0, which ngspice also takes for .op, even with a DC value
+   given on the same line. The ac, loop and noise benches use a DC supply, and start-up is shown by
+   the transient benches, which ramp it.
+
+OTA2
+----
+
+Follower gain 0.86
+   The following device's g_ds/g_m (about 3.7 %) was multiplied by the shunt's gate swing, which is
+   large because G_k/g_m1 is about 2.4. A cascode whose gate rides on the follower output through a
+   diode level shift now holds the following device's VDS, and A_vf is 0.98 at tt.
+
+Copy ratio 13 % off, straight into k
+   The shunt and its output copies sat at 0.84 V and 0.18 V of VDS. The shunt is now cascoded from
+   the same gate voltage as the copies.
+
+Followers oscillating in common mode
+   R_k carries no common-mode current, so each follower loop ran unloaded, with its crossover near
+   340 MHz against a pole near 130 MHz. R_k is centre-tapped to 5 pF of cap_cmim (1 pF gave 36 %
+   overshoot, 5 pF gives 17 % in a common-mode step).
+
+Output NMOS mirror in triode
+   Its cascode gate was set too low. The mirror is now 6u/1u with a 1u/12u diode for the cascode gate.
+
+OTA1
+----
+
+Gain 53 dB
+   sg13_lv_nmos has a low output resistance even when long (an Early voltage of about 1.2 V at
+   L = 2 um in weak inversion). The input pair and the mirrors are now two devices in series, which
+   gives 64.6 dB at slow.
+
+Negative phase margin at slow
+   The rhigh nulling resistor is about 1.7 times larger at slow than at fast, while 1/gm of the
+   second stage falls when cold, and an 8 um resistor put the zero below the GBW at slow. It is now
+   3.5 squares, about 5 kohm at tt.
+
+Comparator
+----------
+
+7 mV systematic offset
+   The NAND latch sat on the StrongARM's outputs and loaded them by its stored state. An inverter
+   pair on each side now isolates it.
+
+Output glitch in slow regeneration
+   Both latch inputs went low together and OUT glitched high. The first inverters are now
+   low-threshold.
+
+Switches
+--------
+
+64 nA into the sense node at fast
+   With the port at VSS during calibration, a plain S_out leaked through a 6 um NMOS at VGS = 0 at
+   85 C. S_out is now a T-switch like S_core, with its middle node on VMID.
+
+Trim DAC
+--------
+
+NMOS sinks at about 0.5 uS
+   Long sg13_lv_nmos devices have an Early voltage of only 2 to 8 V at these currents. Every NMOS
+   mirror is now a wide short device over a long one, which gives 0.04 uS at 3 uA.
+
+Slow gate line after the supply ramp
+   The array's gate line holds about 50 pF and follows VDD during the ramp, so the reference took 6
+   to 7 us to slew. A start-up aid (a 16-unit replica, a 0.3 uA detector and a bounded sink) now
+   pulls it in. A hard aid overshot by about 0.4 V, so its current is mirrored from IB and bounded.
