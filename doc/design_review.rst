@@ -49,8 +49,8 @@ First review
      - A port pushed to a rail during calibration leaks through the open S_core into X.
      - high
      - S_core, and S_out as well, are T-switches with their middle on VMID while open.
-     - sim cal ``--at pull=-1,0,1`` at tt: 7.2 nA after trim in all three, the same code. Not yet
-       run at fast.
+     - sim cal ``--at pull=-1,0,1`` at tt: 7.2 nA after trim in all three, the same code.
+       ``--at pull=-1,1`` at fast: 0.54 nA after trim with the port at either rail.
    * - 5
      - Minimum-length transmission gates are below threshold at mid-supply at slow.
      - medium

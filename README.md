@@ -67,7 +67,8 @@ signoff/pending lists the row with its figures.
 
 The calibration keeps its trim when the external loop pulls the port to either rail during
 calibration: at tt the offset after trim is 7.2 nA with the port at mid-supply, at VDD and at
-VSS (sim cal with `--at pull=-1,0,1`).
+VSS (sim cal with `--at pull=-1,0,1`), and at fast it is 0.54 nA with the port at either rail
+(`--at pull=-1,1`).
 
 ## Set-up
 
