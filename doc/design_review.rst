@@ -62,7 +62,8 @@ First review
      - DAC DNL target 0.3 LSB, R shorted in calibration, decision noise estimated.
      - dac bench DNL 0.01 to 0.04 LSB (nominal, no mismatch run). noise bench in calibration mode:
        20 pA/rtHz into the sense node at tt, so about 8 nA rms over the 32-cycle window, an
-       estimate from .noise (ngspice's transient is noiseless). cal bench at slow over 30 samples.
+       estimate from .noise (ngspice's transient is noiseless). cal bench at slow over 30 samples
+       in CI: 1.3 to 17.5 nA after trim, 22 to 1416 nA before.
    * - 7
      - S_short's leakage appears at the port multiplied by 1 + k.
      - medium

@@ -38,32 +38,38 @@ current.
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with
 the kit's models at the corners of the specification: tt (1.2 V, 27 C), slow (ss, res and cap wcs,
-1.08 V, -40 C) and fast (ff, bcs, 1.32 V, 85 C). Each names the run that made it. "sim" is
-`signoff sim signoff/cedcap.toml BENCH --corner CORNER --samples 0` on the commit that carries
-this README.
+1.08 V, -40 C) and fast (ff, bcs, 1.32 V, 85 C). Each names the run that made it. "CI" is the
+`signoff run` inside `bash .ci/run` on a clean clone of commit 1fca216, and "sim" is
+`signoff sim signoff/cedcap.toml BENCH --corner CORNER --samples 0` on the same circuits.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Ceq at 100 kHz, whole circuit after calibration (top) | 425 to 575 pF | 499.3 | 567.8 | CI_TOP_FAST | sim top |
-| Ceq at 100 kHz, ac bench | 425 to 575 pF | 499.2 | 567.1 | 434.2 | sim ac |
+| Ceq at 100 kHz, whole circuit after calibration (top) | 425 to 575 pF | 499.3 | 567.8 | 434.1 | CI |
+| Ceq at 100 kHz, ac bench | 425 to 575 pF | 499.2 | 567.1 | 434.2 | CI |
+| Ceq at 100 kHz, 30 mismatch samples (stretch) | 450 to 550 pF | 484.3 to 522.0 | | | CI |
 | Admittance phase, 20 to 200 kHz | 80 to 100 deg | 85.9 to 89.1 | 83.2 to 88.8 | 87.4 to 89.2 | sim ac |
 | Port conductance near DC | at most 5 uS | 0.52 | 0.65 | 0.55 | sim ac |
-| Calibration time | at most 400 cycles | 330 | 330 | 330 | sim cal |
-| Port offset after trim, nominal | at most 40 nA | 7.2 | 1.4 | CI_OFF_FAST | sim cal |
-| Port offset after trim, 30 samples | at most 40 nA | | MC_OFF | | sim cal, slow, 30 samples |
-| Port offset before trim | reported | 228 | 8.9 | CI_PRE_FAST | sim cal |
-| Supply current after calibration | at most 300 uA at tt | 248 | 217 | 273 | sim cal |
-| OTA1 loop phase margin, worst case | at least 50 deg | -72.5 | 2.0 | 22.5 | sim loop |
+| Calibration time | at most 400 cycles | 330 | 330 | 330 | CI |
+| Port offset after trim, nominal | at most 40 nA | 7.2 | 1.4 | 0.54 | CI |
+| Port offset after trim, 30 samples | at most 40 nA | | 1.3 to 17.5 | | CI |
+| Port offset before trim, nominal | reported | 228 | 8.9 | 1043 | CI |
+| Port offset before trim, 30 samples | reported, trim range 3000 nA | | 22 to 1416 | | CI |
+| Supply current after calibration | at most 300 uA at tt | 248 | 217 | 273 | CI |
+| OTA1 loop phase margin, worst case | at least 50 deg | -72.5 | 2.0 | 22.5 | CI |
 | OTA1 gain, GBW | 60 dB, 40 MHz at slow | 63.0, 35.7 | 64.6, 50.6 | 61.0, 32.4 | sim ota1 |
-| OTA2 gm | at most 500 uS at tt | 487 | 350 | 707 | sim ota2 |
-| OTA2 current overshoot | at most 15 % | 5.7 | 11.3 | 0.7 | sim ota2 |
+| OTA2 gm | at most 500 uS at tt | 487 | 350 | 707 | CI |
+| OTA2 current overshoot | at most 15 % | 5.7 | 11.3 | 0.7 | CI |
 | VRST overshoot after a reset from a rail | at most 15 % | 0 | 1.5 | 0 | sim vmid |
-| Port noise current at 100 kHz (.noise estimate, stretch) | at most 50 pA/rtHz | 43.0 | 38.4 | 49.5 | sim noise |
+| Port noise current at 100 kHz (.noise estimate, stretch) | at most 50 pA/rtHz | 43.0 | 38.4 | 49.5 | CI |
 
 The OTA1 loop is not yet stable in every case of its bench: with the port driven by a current it is
 unstable at tt, and with 2 pF on the port it has 36 to 22 deg. Through 1 kohm, the case the
 capacitance benches use, it has 83 deg at tt. doc/design_review.rst gives the analysis, and
 signoff/pending lists the row with its figures.
+
+signoff notes that the initial operating points of the top and vmid benches converged only
+through ngspice's transient fallback. Before the logic's first clock edge SENSE and REF have no DC
+path, and the supply starts at zero, so the transient starts from that fallback point.
 
 The calibration keeps its trim when the external loop pulls the port to either rail during
 calibration: at tt the offset after trim is 7.2 nA with the port at mid-supply, at VDD and at
@@ -88,14 +94,18 @@ SIGNOFF OPEN means that all that failed is on signoff/pending.
 
 ## Run times
 
-Measured on this machine (8 cores), one ngspice thread a run, from the logs of the runs named above.
+Measured on this machine (8 cores), one ngspice thread a run, from the file times of the CI run's run folders and, for a run alone, from `time` around sim.
 
 | Run | CPU time |
 |---|---|
-| cal, one corner or sample (48 us of transient) | CAL_TIME |
-| top, one corner (65 us of transient) | TOP_TIME |
-| ac, loop, noise, vmid and the block benches | under 1 minute each |
-| whole CI (`bash .ci/run`) | CI_TIME |
+| cal, one corner or sample (48 us of transient) | 7 minutes alone, 9 to 17 minutes with eight runs at once |
+| top, one corner (65 us of transient) | 10.5 minutes alone, 20 to 22 minutes with eight runs at once |
+| ac, loop, noise, vmid and the block benches | 7 to 90 seconds each |
+| whole CI (`bash .ci/run`), 8 cores | 66 minutes, 475 CPU-minutes |
+
+The 33 cal runs (three corners and 30 slow samples) are most of it. On a 2-core machine the
+same run would take about four hours, over CI's two-hour limit, so the cal bench's run time
+has to come down before the project moves to a smaller machine.
 
 ## Layout of the repository
 
