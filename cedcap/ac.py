@@ -1,6 +1,4 @@
 """Post script of the ac bench: capacitance, phase band and port conductance."""
-import sys
-
 from . import measure
 
 CEQ_HZ = 100e3
@@ -18,14 +16,10 @@ def figures(freq, y):
     }
 
 
-def main():
-    data = measure.read_wrdata(measure.run_folder() / "ac.txt", ["vport", "iport"])
-    for name, value in figures(data["scale"], measure.admittance(data["vport"], data["iport"])).items():
-        measure.report(name, value)
+def from_folder(folder):
+    data = measure.read_wrdata(folder / "ac.txt", ["vport", "iport"])
+    return figures(data["scale"], measure.admittance(data["vport"], data["iport"]))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"ac: {error}")
+    measure.run_post("ac", from_folder)

@@ -1,6 +1,4 @@
 """Post script of the cal bench: calibration time, offsets before and after trim, supply current."""
-import sys
-
 import numpy as np
 
 from . import measure
@@ -25,16 +23,11 @@ def figures(time, reset, clock, done, port_current, supply_current, vdd):
     }
 
 
-def main():
-    data = measure.read_wrdata(measure.run_folder() / "cal.txt", ["rst", "clk", "done", "iport", "idd"])
+def from_folder(folder):
+    data = measure.read_wrdata(folder / "cal.txt", ["rst", "clk", "done", "iport", "idd"])
     vdd = float(np.max(data["rst"]))
-    found = figures(data["scale"], data["rst"], data["clk"], data["done"], data["iport"], data["idd"], vdd)
-    for name, value in found.items():
-        measure.report(name, value)
+    return figures(data["scale"], data["rst"], data["clk"], data["done"], data["iport"], data["idd"], vdd)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"cal: {error}")
+    measure.run_post("cal", from_folder)

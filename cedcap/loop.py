@@ -1,6 +1,4 @@
 """Post script of the loop bench: loop gain by Tian's method and its phase margin, worst over the cases."""
-import sys
-
 import numpy as np
 
 from . import measure
@@ -46,21 +44,18 @@ def phase_margin(freq, gain):
     return worst
 
 
-def main():
-    folder = measure.run_folder()
-    margins = []
+def from_folder(folder):
+    found, margins = {}, []
     for case in CASES:
         runs = [measure.read_wrdata(folder / f"loop_{case}_{kind}.txt", ["v", "i"]) for kind in "vi"]
-        freq = runs[0]["scale"]
-        margin, crossover = phase_margin(freq, tian((runs[0]["v"], runs[0]["i"]), (runs[1]["v"], runs[1]["i"])))
-        measure.report(f"pm_{case}_deg", margin)
-        measure.report(f"fc_{case}_mhz", crossover / 1e6)
+        gain = tian((runs[0]["v"], runs[0]["i"]), (runs[1]["v"], runs[1]["i"]))
+        margin, crossover = phase_margin(runs[0]["scale"], gain)
+        found[f"pm_{case}_deg"] = margin
+        found[f"fc_{case}_mhz"] = crossover / 1e6
         margins.append(margin)
-    measure.report("pm_deg", measure.lowest(margins))
+    found["pm_deg"] = measure.lowest(margins)
+    return found
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"loop: {error}")
+    measure.run_post("loop", from_folder)

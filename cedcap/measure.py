@@ -1,6 +1,7 @@
 """Capacitance, phase and offset from ngspice's wrdata files."""
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -165,3 +166,12 @@ def report(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     print(f"{name} = {value:.6g}")
+
+
+def run_post(name, figures_of):
+    """Print the figures that figures_of(run folder) returns, or exit non-zero with the reason."""
+    try:
+        for figure, value in figures_of(run_folder()).items():
+            report(figure, value)
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

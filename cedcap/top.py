@@ -1,6 +1,4 @@
 """Post script of the top bench: capacitance from the transient after calibration."""
-import sys
-
 import numpy as np
 
 from . import measure
@@ -18,15 +16,11 @@ def figures(time, reset, done, voltage, current, vdd):
     return {"ceq_pf": capacitance, "phase_deg": phase}
 
 
-def main():
-    data = measure.read_wrdata(measure.run_folder() / "top.txt", ["rst", "done", "vport", "iport"])
+def from_folder(folder):
+    data = measure.read_wrdata(folder / "top.txt", ["rst", "done", "vport", "iport"])
     vdd = float(np.max(data["rst"]))
-    for name, value in figures(data["scale"], data["rst"], data["done"], data["vport"], data["iport"], vdd).items():
-        measure.report(name, value)
+    return figures(data["scale"], data["rst"], data["done"], data["vport"], data["iport"], vdd)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"top: {error}")
+    measure.run_post("top", from_folder)

@@ -1,6 +1,4 @@
 """Post script of the vmid bench: buffer overshoot after each reset, and what is left at release."""
-import sys
-
 import numpy as np
 
 from . import measure
@@ -58,15 +56,11 @@ def figures(time, reset, vrst, vmid, x, vdd):
     }
 
 
-def main():
-    data = measure.read_wrdata(measure.run_folder() / "vmid.txt", ["res", "vrst", "vmid", "x", "sense"])
+def from_folder(folder):
+    data = measure.read_wrdata(folder / "vmid.txt", ["res", "vrst", "vmid", "x", "sense"])
     vdd = float(np.max(data["res"]))
-    for name, value in figures(data["scale"], data["res"], data["vrst"], data["vmid"], data["x"], vdd).items():
-        measure.report(name, value)
+    return figures(data["scale"], data["res"], data["vrst"], data["vmid"], data["x"], vdd)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"vmid: {error}")
+    measure.run_post("vmid", from_folder)
