@@ -23,6 +23,19 @@ Supply at zero in the operating point
    given on the same line. The ac, loop and noise benches use a DC supply, and start-up is shown by
    the transient benches, which ramp it.
 
+Offsets read on a port still settling
+   With RST released 5 us after the supply ramp, the port was still charging its 500 pF through
+   the 1 kohm source (about -4 uA at slow, 4.5 us after the ramp), so the untrimmed offset read
+   2.7 uA at slow. The same held for the trimmed offset 2 us after done. RST is now held for 9 us
+   and the offset after trim is read from 4 us after done, which the slow corner needs.
+
+OTA1 loop unstable with a current-driven port (open)
+   The loop through OTA2, the port and the core resonates near 80 to 90 MHz at tt, because OTA2's
+   common-mode current reaches OUT through two copy paths that do not match there, and with 2 pF
+   on the port the port pole sits below OTA1's GBW. Three attempts are in the design review. The
+   loop bench first judged only the first unity crossing and missed a second one at 89 MHz
+   through 10 kohm. It now judges every crossing, with 100 points a decade.
+
 OTA2
 ----
 
