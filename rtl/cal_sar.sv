@@ -1,10 +1,9 @@
 `timescale 1ns / 1ns
-// Offset trim sequencer for cedcap.
-// After reset falls, the analog part is put in calibration mode and left 32 cycles to settle.
-// Each of the 8 bits, MSB first, is tried by resetting the sense and reference nodes for 4
-// cycles, releasing them for 32 and strobing the comparator; the bit is kept when the sense
-// node drifted down. The half-LSB trial current is on only while bits are tried, so the held
-// code leaves a residue centred on zero. The code is then held, normal mode returns and done rises.
+// Offset trim sequencer for cedcap. After reset is released, the analog part goes into
+// calibration mode and is left 32 cycles to settle. Each bit, MSB first, is tried by resetting
+// the sense and reference nodes for 4 cycles, releasing them for 32 and strobing the comparator,
+// and it is kept when the sense node drifted down. The half-LSB trial current is on only while
+// bits are tried, so the held code leaves a residue centred on zero.
 module cal_sar (
     input  logic       clk,
     input  logic       rst,
