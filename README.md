@@ -101,7 +101,7 @@ Measured on this machine (8 cores), one ngspice thread a run, from the file time
 | cal, one corner or sample (48 us of transient) | 7 minutes alone, 9 to 17 minutes with eight runs at once |
 | top, one corner (65 us of transient) | 10.5 minutes alone, 20 to 22 minutes with eight runs at once |
 | ac, loop, noise, vmid and the block benches | 7 to 90 seconds each |
-| whole CI (`bash .ci/run`), 8 cores | 66 minutes, 475 CPU-minutes |
+| whole CI (`bash .ci/run`), 8 cores | 51 and 66 minutes in two runs, 379 and 475 CPU-minutes |
 
 The 33 cal runs (three corners and 30 slow samples) are most of it. On a 2-core machine the
 same run would take about four hours, over CI's two-hour limit, so the cal bench's run time
