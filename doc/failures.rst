@@ -98,3 +98,20 @@ Slow gate line after the supply ramp
    The array's gate line holds about 50 pF and follows VDD during the ramp, so the reference took 6
    to 7 us to slew. A start-up aid (a 16-unit replica, a 0.3 uA detector and a bounded sink) now
    pulls it in. A hard aid overshot by about 0.4 V, so its current is mirrored from IB and bounded.
+
+OTA2 layout
+-----------
+
+Every resistor and the MIM drawn on one spot
+   The kit's rhigh and MIM generators in Magic reset the box to the origin before drawing, so all
+   45 resistor units and the MIM landed on one spot and only one rhigh was extracted. Each
+   generated device is now drawn in a cell of its own and placed by instance.
+
+Magic reported success after a script error
+   Magic exits 0 when the Tcl script stops on an error. The make rule now feeds Magic /dev/null and
+   fails when ota2.mag was not written.
+
+gm row without a value on the extracted netlist (open)
+   benches/ota2.sp reads the follower devices by name for its headroom figure, and extracted
+   devices are renumbered, so the run of signoff/ota2.toml stops. The headroom loop has to move to
+   a bench that stays on the schematic.
