@@ -10,20 +10,7 @@ Vbench vbench 0 DC {vdd}
 Ibias vbench ibias DC 10u
 Ribias vbench ibias 10Meg
 
-* logic held at code 128, sense and reference nodes at VRST, in normal or calibration mode
-Ecalin calin 0 vdd 0 {calmode}
-xbcal cal calin vdd 0 sg13g2_buf_1
-xbres res vdd vdd 0 sg13g2_buf_1
-xbstb stb 0 vdd 0 sg13g2_buf_1
-xbhalf half calin vdd 0 sg13g2_buf_1
-xbd7 d7 vdd vdd 0 sg13g2_buf_1
-xbd6 d6 0 vdd 0 sg13g2_buf_1
-xbd5 d5 0 vdd 0 sg13g2_buf_1
-xbd4 d4 0 vdd 0 sg13g2_buf_1
-xbd3 d3 0 vdd 0 sg13g2_buf_1
-xbd2 d2 0 vdd 0 sg13g2_buf_1
-xbd1 d1 0 vdd 0 sg13g2_buf_1
-xbd0 d0 0 vdd 0 sg13g2_buf_1
+.include held_logic.inc
 
 * port shorted to mid-supply at AC; the current through the short is read as a voltage
 Vport src 0 DC {vdd/2} AC 1
@@ -34,7 +21,6 @@ Hsense isc 0 Vsense 1
 Itest 0 xdut.sense DC 0 AC {itest}
 
 xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp cedcap_analog
-xbcmp cmpo cmp vdd 0 sg13g2_buf_1
 
 .control
 noise v(isc) Vport lin 1 100k 100k

@@ -7,7 +7,10 @@ Rbias vdd ib 10Meg
 * INP at mid-supply through 1 kohm
 Vinp mid 0 DC {vdd/2} AC 1
 Rinp mid inp 1k
-xdut vdd 0 ib inp x out ota1
+xdut vdd 0 ib inp xgate out ota1
+
+* DC current drawn from X by OTA1's input gate
+Vix x xgate 0
 
 * R and Cf from OUT to X, OTA2 follower gate, switch and wire
 xr out x 0 rhigh w=1u l=135u m=1 b=0
@@ -32,7 +35,7 @@ xcg2 out2 0 cap_cmim w=14.1u l=14.1u m=1
 Csw2 out2 0 20f
 Cwire2 out2 0 20f
 
-.save v(out) v(x) v(out2) v(inp2) i(Vdd2)
+.save v(out) v(x) v(out2) v(inp2) i(Vdd2) i(Vix)
 
 .control
 tran 2n 4u
@@ -49,6 +52,8 @@ echo "offset_mv = $&offset_mv"
 echo "overshoot_pct = $&overshoot_pct"
 
 op
+let ix_na = i(Vix) * 1e9
+echo "ix_na = $&ix_na"
 
 ac dec 40 1 1G
 meas ac adc find vdb(out) at=1

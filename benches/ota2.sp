@@ -15,14 +15,17 @@ XCF o1 x cap_cmim w=12.85u l=12.85u
 XWO1 o1 0 cap_cmim w=3.65u l=3.65u
 XWX x 0 cap_cmim w=3.65u l=3.65u
 
-xdut vdd 0 ib o1 x out ota2
+xdut vdd 0 ib o1 xgate out ota2
+
+* DC current drawn from X by the follower's gate
+Vix x xgate 0
 
 * port held at VDD/2, output current read in Vout
 XCOUT out 0 cap_cmim w=36.5u l=36.5u
 Rout out outs 100
 Vout outs 0 dc {vdd/2+vo} ac 0
 
-.save i(vdd) i(vout) i(vo1) v(o1) v(x) v(out) v(xdut.fa) v(xdut.fb)
+.save i(vdd) i(vout) i(vo1) i(vix) v(o1) v(x) v(out) v(xdut.fa) v(xdut.fb)
 
 .control
 * supply ramp, quiescent levels, then a small differential step
@@ -84,6 +87,8 @@ echo "gout_us = $&gout_us"
 alterparam vo=0
 reset
 op
+let ix_na = i(vix) * 1e9
+echo "ix_na = $&ix_na"
 ac dec 40 1k 3g
 let gm = real(i(vout)[0])
 let gm_us = gm * 1e6

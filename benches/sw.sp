@@ -30,10 +30,14 @@ Vref ref 0 PWL(0 0 1u {mid} 2.5u {mid} 2.501u {mid+10m} 3.5u {mid+10m} 3.501u {m
 
 xdut vdd 0 vmid vrst cal res port ct x o1 out sense ref sw
 
-.save i(Vmid) i(Vct) i(Vout) i(Vsense) i(Vref) i(Vo1) v(cal) v(res)
+.save i(Vx) i(Vmid) i(Vct) i(Vout) i(Vsense) i(Vref) i(Vo1) v(cal) v(res)
 
 .control
 tran 1n 7u
+
+* DC current drawn from X by the junctions of S_short and S_R in normal mode
+meas tran ixsource avg i(Vx) from=1.8u to=2u
+let ix_na = -ixsource*1e9
 
 * S_short open, 5 mV step on X seen at CT
 meas tran ict_before avg i(Vct) from=1.8u to=2u
@@ -87,5 +91,6 @@ echo "leak_short_ns = $&leak_short_ns"
 echo "leak_core_pa = $&leak_core_pa"
 echo "leak_out_pa = $&leak_out_pa"
 echo "leak_vmid_na = $&leak_vmid_na"
+echo "ix_na = $&ix_na"
 .endc
 .end

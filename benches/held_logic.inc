@@ -1,0 +1,18 @@
+* logic held at code 128 with the sense and reference nodes on VRST, in normal mode (calmode = 0)
+* or calibration mode (calmode = 1), each line through a stdcell buffer as the logic drives it
+Vcalin calin 0 DC {calmode*vdd}
+xbcal cal calin vdd 0 sg13g2_buf_1
+xbres res vdd vdd 0 sg13g2_buf_1
+xbstb stb 0 vdd 0 sg13g2_buf_1
+xbhalf half calin vdd 0 sg13g2_buf_1
+xbd7 d7 vdd vdd 0 sg13g2_buf_1
+xbd6 d6 0 vdd 0 sg13g2_buf_1
+xbd5 d5 0 vdd 0 sg13g2_buf_1
+xbd4 d4 0 vdd 0 sg13g2_buf_1
+xbd3 d3 0 vdd 0 sg13g2_buf_1
+xbd2 d2 0 vdd 0 sg13g2_buf_1
+xbd1 d1 0 vdd 0 sg13g2_buf_1
+xbd0 d0 0 vdd 0 sg13g2_buf_1
+
+* comparator output into the logic's input buffer
+xbcmp cmpo cmp vdd 0 sg13g2_buf_1

@@ -31,7 +31,7 @@ current.
 | IBIAS | input | 10 uA from the bench, sunk into an NMOS diode |
 | CLK | input | 10 MHz, used during calibration |
 | RST | input | active high, asynchronous assert, synchronous release |
-| PORT | analog | biased near VDD/2 by the external loop, up to 20 mV peak, driven through 1 kohm or more |
+| PORT | analog | biased near VDD/2 by the external loop, up to 20 mV peak, driven through 1 kohm or more or by a current, with 0 to 2 pF of external capacitance |
 | DONE | output | high once the trim code is held |
 
 ## Results
