@@ -12,11 +12,13 @@ Ibias vbench ibias 10u
 Ribias vbench ibias 10Meg
 Vclk clksrc 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clksrc clk 100
-Vrst rstsrc 0 PWL(0 0 1u {vdd} 9u {vdd} 9.001u 0)
+* The vmid block's divider filter pulls the port current for about 11 us after the ramp at
+* slow, so RST is held until the offset before trim has settled.
+Vrst rstsrc 0 PWL(0 0 1u {vdd} 13u {vdd} 13.001u 0)
 Rrst rstsrc rst 100
 
 * port held at mid-supply through 1 kohm, and at a rail during calibration when pulled
-Vport src 0 PWL(0 0 1u {vdd/2} 9.5u {vdd/2} 10u {vdd/2*(1+pull)} 40u {vdd/2*(1+pull)} 40.5u {vdd/2})
+Vport src 0 PWL(0 0 1u {vdd/2} 13.5u {vdd/2} 14u {vdd/2*(1+pull)} 44u {vdd/2*(1+pull)} 44.5u {vdd/2})
 Rsource src psense 1k
 Vsense psense port 0
 
@@ -25,6 +27,9 @@ xload doneo done vdd 0 sg13g2_buf_1
 
 .save v(port) i(vsense) v(done) v(rst) v(clk) i(vdd)
 .control
-tran 5n 48u 0 5n
+* XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit, which adds about two
+* thirds more time points at every clock edge. The analog part gets back the usual 7.
+set xtrtol=7
+tran 5n 52.2u 0 20n
 wrdata cal.txt v(rst) v(clk) v(done) i(vsense) i(vdd)
 .endc

@@ -8,11 +8,12 @@ Ibias vbench ibias 10u
 Ribias vbench ibias 10Meg
 Vclk clksrc 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clksrc clk 100
-Vrst rstsrc 0 PWL(0 0 1u {vdd} 6u {vdd} 6.001u 0)
+Vrst rstsrc 0 PWL(0 0 1u {vdd} 4u {vdd} 4.001u 0)
 Rrst rstsrc rst 100
 
-* port driven through 1 kohm by the loop's bias and 20 mV at 100 kHz
-Vport src 0 SIN({vdd/2} 20m 100k)
+* port driven through 1 kohm by the loop's bias, which comes up with the supply, and 20 mV at 100 kHz
+Vport bias 0 PWL(0 0 1u {vdd/2})
+Vsignal src bias SIN(0 20m 100k)
 Rsource src psense 1k
 Vsense psense port 0
 
@@ -21,6 +22,8 @@ xload doneo done vdd 0 sg13g2_buf_1
 
 .save v(port) i(vsense) v(done) v(rst)
 .control
-tran 5n 65u 0 5n
+* ngspice lowers trtol to 1 when XSPICE devices are present, and the analog part needs only the usual 7
+set xtrtol=7
+tran 5n 52.5u 0 20n
 wrdata top.txt v(rst) v(done) v(port) i(vsense)
 .endc

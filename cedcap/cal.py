@@ -4,7 +4,7 @@ import numpy as np
 from . import measure
 
 PRE_WINDOW_S = (1.5e-6, 0.1e-6)
-POST_SETTLE_S = 4e-6
+POST_SETTLE_S = 5e-6
 
 
 def figures(time, reset, clock, done, port_current, supply_current, vdd):

@@ -4,7 +4,7 @@ import numpy as np
 from . import measure
 
 FREQUENCY_HZ = 100e3
-PERIODS = 2
+PERIODS = 1
 SETTLE_S = 5e-6
 
 

@@ -84,14 +84,39 @@ def test_largest_magnitude_keeps_sign(values):
 
 # transients
 
-def test_transient_capacitance_with_drift():
+@pytest.mark.parametrize("periods", [1, 2])
+def test_transient_capacitance_with_drift(periods):
     time = np.sort(np.concatenate((np.linspace(0, 40e-6, 3001), np.random.default_rng(7).uniform(0, 40e-6, 500))))
     frequency, amplitude = 100e3, 0.02
     voltage = 0.6 + amplitude * np.sin(2 * math.pi * frequency * time) + 1e3 * time * 1e-3
     current = C_PORT * amplitude * 2 * math.pi * frequency * np.cos(2 * math.pi * frequency * time) + 5e-9
-    capacitance, phase = measure.transient_capacitance_pf(time, voltage, current, frequency, 10e-6, 2)
+    capacitance, phase = measure.transient_capacitance_pf(time, voltage, current, frequency, 10e-6, periods)
     assert capacitance == pytest.approx(500, abs=1)
     assert phase == pytest.approx(90, abs=0.5)
+
+
+def top_record(capacitance, end=52.5e-6):
+    time = np.linspace(0, end, int(end / 1e-9) + 1)
+    reset = np.where(time < 4e-6, 1.2, 0.0)
+    done = np.where(time > 37.2e-6, 1.2, 0.0)
+    phase = 2 * math.pi * 100e3 * time
+    voltage = 0.6 + 0.02 * np.sin(phase)
+    current = capacitance * 0.02 * 2 * math.pi * 100e3 * np.cos(phase) + 3e-9
+    return time, reset, done, voltage, current, 1.2
+
+
+@pytest.mark.parametrize("capacitance", [500e-12, 250e-12])
+def test_top_capacitance_after_done(capacitance):
+    from cedcap import top
+    found = top.figures(*top_record(capacitance))
+    assert found["ceq_pf"] == pytest.approx(capacitance * 1e12, rel=2e-3)
+    assert found["phase_deg"] == pytest.approx(90, abs=0.5)
+
+
+def test_top_record_too_short_for_a_period_fails():
+    from cedcap import top
+    with pytest.raises(measure.MeasureError):
+        top.figures(*top_record(500e-12, end=50e-6))
 
 
 def test_window_outside_record_fails():
