@@ -45,3 +45,27 @@ check: all test
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# OTA2 layout: Magic draws it, then the rhigh marks that Magic leaves out are added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout rules layout-picture
+layout: build/layout/ota2.gds
+build/layout/ota2.gds: layout/ota2.tcl layout/finish.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota2.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/ota2.mag || { tail -20 build/layout/magic.log; echo "ota2.tcl wrote no layout"; exit 1; }
+	python3 layout/finish.py build/layout/ota2_magic.gds $@
+
+rules: build/layout/ota2.gds
+	python3 tools/rules.py build/layout/ota2.gds
+
+layout-picture: build/layout/ota2.gds
+	python3 layout/picture.py build/layout/ota2.gds layout/ota2.png
+
+check: layout rules
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: all layout
+	python3 tools/crossings.py --jobs 4

@@ -41,34 +41,12 @@ echo "offset_ua = $&offset_ua"
 echo "idd_ua = $&idd_ua"
 echo "overshoot_pct = $&overshoot_pct"
 
-* follower headroom, 40 mV between O1 and X in both signs; PSP's own VDS and VDSAT
-set headroom = 10
-foreach vdiff 0.04 -0.04
-  alterparam vd=$vdiff
-  reset
-  op
-  if $vdiff > 0
-    let rmain = (v(o1) - v(x)) / (-i(vo1))
-    set rmain = "$&rmain"
-  end
-  foreach dev mfollowa mcasfa msinka mfollowb mcasfb msinkb
-    let margin = @n.xdut.x{$dev}.nsg13_lv_nmos[vds] - @n.xdut.x{$dev}.nsg13_lv_nmos[vdss]
-    if margin < $headroom
-      set headroom = "$&margin"
-      set lowest = $dev
-    end
-  end
-  foreach dev mloada mshunta mshuntcasca mloadb mshuntb mshuntcascb
-    let margin = abs(@n.xdut.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.x{$dev}.nsg13_lv_pmos[vdss])
-    if margin < $headroom
-      set headroom = "$&margin"
-      set lowest = $dev
-    end
-  end
-end
-let headroom_mv = $headroom * 1e3
-echo "headroom_mv = $&headroom_mv"
-echo "lowest headroom in $lowest"
+* resistance between O1 and X, from a 40 mV drive
+alterparam vd=0.04
+reset
+op
+let rmain = (v(o1) - v(x)) / (-i(vo1))
+set rmain = "$&rmain"
 
 * output conductance at VDD/2
 alterparam vd=0

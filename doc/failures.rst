@@ -87,6 +87,30 @@ Switches
    With the port at VSS during calibration, a plain S_out leaked through a 6 um NMOS at VGS = 0 at
    85 C. S_out is now a T-switch like S_core, with its middle node on VMID.
 
+OTA1 loop and the port
+----------------------
+
+Damping resistor too small at fast
+   The first network of 1 kohm and 20 pF gave 46.5 deg at the OUT probe at fast with a
+   current-driven port. rhigh sits at its bcs value and is hot there, so the drawn 1 kohm was
+   about 650 ohm and the network's corner moved up into the loop's crossover. R_d is now 1.75 kohm
+   at tt, and C_d 26.4 pF keeps the corner at about a third of the crossover at fast.
+
+S_out too resistive at slow
+   The T-switch S_out measured 3.8 kohm at slow, which with the capacitance on OUT put a pole near
+   the crossover of the loop through OTA2 and the port. Its devices are now 30 um wide with 10
+   fingers, 766 ohm at slow.
+
+Capacitance off centre after C_d
+   C_d adds to Ceq at 100 kHz, so the first network left the slow corner 8 pF from 575 pF. R was
+   re-centred to 31 units and C_d trimmed from 27.4 to 26.4 pF, which leaves 498.0, 565.9 and
+   434.0 pF at tt, slow and fast.
+
+Matching the delays of the two copy paths made the loop worse
+   OTA2 rings near 85 MHz because the 5 pF CMID on R_k's centre tap carries a common-mode current
+   that the two unequal copy paths do not cancel. Giving the paths equal delay cost 1.2 deg of
+   margin at fast, so it was not kept, and the network damps the ring.
+
 Trim DAC
 --------
 
@@ -111,7 +135,7 @@ Magic reported success after a script error
    Magic exits 0 when the Tcl script stops on an error. The make rule now feeds Magic /dev/null and
    fails when ota2.mag was not written.
 
-gm row without a value on the extracted netlist (open)
-   benches/ota2.sp reads the follower devices by name for its headroom figure, and extracted
-   devices are renumbered, so the run of signoff/ota2.toml stops. The headroom loop has to move to
-   a bench that stays on the schematic.
+gm row without a value on the extracted netlist
+   benches/ota2.sp read the follower devices by name for its headroom figure, and extracted
+   devices are renumbered, so the run of signoff/ota2.toml stopped. The headroom loop moved to
+   benches/ota2_headroom.sp, which `make crossings` runs on the schematic.
