@@ -33,7 +33,7 @@ clean:
 
 # main job: the whole circuit calibrates and multiplies at typical
 .PHONY: top check test
-top: all
+top: all layout
 	signoff sim signoff/cedcap.toml top --corner tt --samples 0
 
 test:

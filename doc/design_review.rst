@@ -23,18 +23,17 @@ First review
        when the port is driven through 10 kohm or by a current.
      - high
      - OTA1 compensated for unity feedback. C_sense is switched off the port in normal mode.
-       Not yet enough: with a current-driven port the OTA2 path resonates near 80 to 90 MHz,
-       because OTA2's common-mode current (from the 5 pF on R_k's centre tap) reaches OUT through
-       two copy paths that do not match at high frequency. Open.
-     - loop bench, seven cases, every unity crossing judged. At tt: 83 deg through 1 kohm,
-       -17 deg through 10 kohm at a second crossing near 89 MHz, unstable with a current
-       (-72.5 deg), 78 deg in calibration mode. Row pending.
+       That was not enough: with a current-driven port the OTA2 path resonated near 85 MHz. The
+       port damping network of the third review closes it.
+     - loop bench, see finding 9.
    * - 2
      - p-type followers at VMID have no headroom at slow.
      - high
      - n-type long-channel followers with their body on their source.
-     - ota2 bench headroom_mv: 28 mV at slow with 40 mV on O1, 19 mV at tt. At fast the X-side
-       shunt cuts off with 40 mV of input, against about 9 mV in use.
+     - ota2_headroom bench on the schematic (``make crossings``, which runs it with
+       ``--schematic`` because extracted devices are renumbered): 28 mV at slow with 40 mV on O1.
+       At fast the X-side shunt cuts off with 40 mV of input, against about 9 mV in use. The
+       figures at every crossing are in doc/crossings.rst.
    * - 3
      - A reset of C_sense from a rail moves the shared VMID, which leaks through R into OUT
        multiplied by k.
@@ -94,11 +93,10 @@ Second review
        three times OTA1's GBW and the margin to about 30 deg.
      - high
      - The datasheet's maximum external port capacitance is 2 pF, applied in the loop bench with
-       zero. Held: gm2/C_port is about 39 MHz with 2 pF, under the 3 x 40 MHz that the plan
-       asks, so gm2 at most 500 uS, 2 pF and a GBW of 40 MHz at slow cannot all hold without a
-       lead in the loop. Open.
-     - loop bench 2 pF cases: 47 deg through 10 kohm and 36 deg with a current at tt, 22.5 deg
-       with a current at fast. Row pending.
+       zero. gm2/C_port is about 39 MHz with 2 pF, under the 3 x 40 MHz that the plan asks, so
+       the port needs a damping network (third review).
+     - loop bench 2 pF cases, see finding 9. The 2 pF case with a current-driven port is the
+       worst case at every corner.
    * - 2
      - A fixed half-LSB offset in the DAC does not centre the SAR residue, which then spans a full
        LSB on one side.
@@ -109,8 +107,50 @@ Second review
        residue extremes and both ends of the trim range. dac bench: the HALF step is -10.9 to
        -11.1 nA at the three corners.
 
-Attempts on the OTA1 loop
--------------------------
+Third review: the port damping network
+--------------------------------------
+
+Loop figures are from the loop bench with OTA2 extracted and the other blocks on the schematic
+(``signoff sim signoff/cedcap.toml loop --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 9
+     - OTA2, the port and the core form a loop that never passes through O1, so a probe at O1
+       alone can read a good margin while that loop is short of it.
+     - high
+     - R_d of 1.75 kohm (rhigh) and C_d of 26.4 pF (four cap_cmim units) from PORT to VSS. The
+       loop bench breaks the loop at O1 and again between OTA2's output and OUT, and its margin
+       is the lowest over both probes, seven port cases and every unity crossing.
+     - loop bench, worst case with a current-driven port and 2 pF: 62.3 deg at O1 and 63.4 deg
+       at OUT at tt, 70.0 and 65.3 deg at slow, 53.6 and 57.3 deg at fast. The crossings are in
+       doc/crossings.rst.
+   * - 10
+     - DC current drawn from X reaches the port as k I_X after the trim, which never sees it.
+     - medium
+     - k I_X is a line of the trimmed-offset budget, held under 5 nA.
+     - ota1, ota2 and sw benches print their current into X (ix_na). KIX_TEXT
+   * - 11
+     - Shorter records alone cannot bring CI under 40 minutes.
+     - medium
+     - The cal bench's time points were traced to their cause and cut.
+     - CI_TEXT
+   * - 12
+     - With a resistive port, OTA2's output current divides between OUT's capacitance and the
+       path through S_out and R_d, which adds a pole.
+     - low
+     - S_out at most 1 kohm at slow.
+     - sw bench at slow: S_out 766 ohm. The loop bench simulates the switch as sized.
+
+Attempts on the OTA1 loop before the damping network
+----------------------------------------------------
 
 Each was simulated on the schematic with the loop bench's seven cases and the worst margin kept.
 
@@ -122,6 +162,5 @@ Each was simulated on the schematic with the loop bench's seven cases and the wo
 * 1 pF across R_k, with 1 kohm in series on each side: 55.7 deg at tt, 43.8 deg at fast, where
   a peak of 1.36 at 63 MHz remains.
 
-What is left to try is a faster OTA2 whose two copy paths match (both through the same number of
-mirrors), or an OTA1 output stage that can drive a lead capacitor from the port side. Both cost
-current, and the supply has about 50 uA of room at tt.
+The damping network was then added. It makes the port resistive above a few MHz, so neither a
+current drive nor 2 pF leaves OTA2's path a high-Q pole near OTA1's crossover.

@@ -25,7 +25,7 @@ BENCHES = [
     ("ota2", "ota2", ["gm_us", "avf", "k", "overshoot_pct", "gout_us", "ix_na"]),
     ("ota2 followers", "ota2_headroom", ["headroom_mv"]),
     ("vmid", "vmid", ["overshoot_pct", "vrst_release_mv", "x_release_mv"]),
-    ("sw", "sw", ["ron_core_ohm", "ron_out_ohm", "ron_reset_ohm", "leak_short_ns"]),
+    ("sw", "sw", ["ron_core_ohm", "ron_out_ohm", "ron_reset_ohm", "leak_short_ns", "ix_na"]),
     ("dac", "dac", ["lsb_na", "dnl_lsb", "zero_na"]),
     ("comp", "comp", ["errors", "delay_ns", "offset_mv"]),
 ]

@@ -11,6 +11,7 @@ current.
 
 ```
  PORT ─┬─[S_core: T-switch, middle to VMID when open]── CT ══ C 5p ══ X ─────┐
+       ├─ R_d 1.75k ── C_d 30.8p ── VSS (port damping)                    │
        │                                  [S_short] CT to X              │
        │                                                  ┌── R ─────────┤── O1 ◄ OTA1
        │                                                  │  Cf, S_R ────┤
@@ -83,13 +84,15 @@ Two commands, from a clone on a machine with the tools below:
     python3 -m pip install -r requirements.txt && make top    # the whole circuit calibrates and multiplies at tt
     bash .ci/run                                              # installs what it needs, builds, runs make check
 
-`make check` is the test command: it builds the schematics, netlists and logic, runs the pytest
-tests of the measurement code and the trim search, prints signoff/pending and then runs
-`signoff run` on every configuration in signoff/.
+`make check` is the test command: it builds the schematics, netlists and logic and the OTA2
+layout, runs the pytest tests, our own LU.b and wide-line spacing check on the layout, prints
+signoff/pending and then runs `signoff run` on every configuration in signoff/ (cedcap.toml and
+ota2.toml). `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges, outside CI (doc/crossings.rst).
 
-The project needs ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and
-`signoff`, the sign-off tool. signoff judges every bench against the locked limits in
-signoff/cedcap.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python
+module, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool. signoff judges every
+bench against the locked limits in signoff/cedcap.limits.toml and signoff/ota2.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed is on signoff/pending.
 
 ## Run times
@@ -118,4 +121,6 @@ has to come down before the project moves to a smaller machine.
 | cedcap/ | Python measurement code (capacitance, phase, loop gain, offset) used by the benches |
 | tests/ | pytest tests, and test inputs in tests/cases |
 | signoff/ | configuration, copy of the locked limits, pending list |
-| doc/ | design review and design failures |
+| layout/ | the OTA2 layout script for Magic, the step that adds the rhigh marks, and its picture |
+| tools/ | the schematic writer, our own LU.b and wide-line spacing check, the crossings runner |
+| doc/ | design review, crossings, design failures |
