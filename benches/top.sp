@@ -22,8 +22,13 @@ xload doneo done vdd 0 sg13g2_buf_1
 
 .save v(port) i(vsense) v(done) v(rst)
 .control
-* ngspice lowers trtol to 1 when XSPICE devices are present, and the analog part needs only the usual 7
-set xtrtol=7
-tran 5n 52.5u 0 20n
+* XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The kit's models need
+* reltol=1e-4 for Newton convergence, but the time step needs no more than ngspice's default
+* truncation-error control (reltol 1e-3 at trtol 7), which trtol 70 gives back at reltol 1e-4.
+set xtrtol=70
+* At steps of up to 20 ns, 5 of the cal bench's 33 runs stopped with "timestep too small" while
+* the blocks start up from the supply ramp, as they do here. A 5 ns limit takes about 30% more
+* time points here, where the clock runs through the whole record.
+tran 5n 52.5u 0 5n
 wrdata top.txt v(rst) v(done) v(port) i(vsense)
 .endc

@@ -126,17 +126,20 @@ Loop figures are from the loop bench with OTA2 extracted and the other blocks on
      - OTA2, the port and the core form a loop that never passes through O1, so a probe at O1
        alone can read a good margin while that loop is short of it.
      - high
-     - R_d of 1.75 kohm (rhigh) and C_d of 26.4 pF (four cap_cmim units) from PORT to VSS. The
+     - R_d of 1.75 kohm (rhigh) and C_d of 30.8 pF (four cap_cmim units) from PORT to VSS. The
        loop bench breaks the loop at O1 and again between OTA2's output and OUT, and its margin
        is the lowest over both probes, seven port cases and every unity crossing.
-     - loop bench, worst case with a current-driven port and 2 pF: 62.3 deg at O1 and 63.4 deg
-       at OUT at tt, 70.0 and 65.3 deg at slow, 53.6 and 57.3 deg at fast. The crossings are in
-       doc/crossings.rst.
+     - loop bench, worst case over both probes: 63.2 deg at tt, 65.6 deg at slow, 55.1 deg at
+       fast, each with a current-driven port and 2 pF. At the crossings it is 53.6 deg or more
+       (doc/crossings.rst).
    * - 10
      - DC current drawn from X reaches the port as k I_X after the trim, which never sees it.
      - medium
      - k I_X is a line of the trimmed-offset budget, held under 5 nA.
-     - ota1, ota2 and sw benches print their current into X (ix_na). KIX_TEXT
+     - ota1, ota2 and sw benches print their current into X (ix_na).
+       With their magnitudes added, k I_X is 0.96 nA at tt, 0.37 nA at slow, 4.6 nA at fast and
+       4.2 nA at fast, hot and 1.08 V (doc/crossings.rst). The cal bench reads the offset after
+       trim in normal mode, so it contains this term.
    * - 11
      - Shorter records alone cannot bring CI under 40 minutes.
      - medium

@@ -46,3 +46,11 @@ def test_offset_after_trim_waits_for_the_port_to_settle():
 def test_record_that_ends_inside_the_wait_fails():
     with pytest.raises(measure.MeasureError):
         cal.figures(*record(0, 10e-9, end=49e-6), VDD)
+
+
+def test_clock_that_runs_only_around_the_calibration_counts_the_same_cycles():
+    time, reset, clock, done, port, supply = record(-1.2e-6, 15e-9)
+    gated = np.where((time > 12.05e-6) & (time < 46.7e-6), clock, 0.0)
+    found = cal.figures(time, reset, gated, done, port, supply, VDD)
+    assert found["done_cycles"] == 330
+    assert found["offset_na"] == pytest.approx(15, rel=1e-3)
