@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the specification and the plan, and
 again later from the plan and specification alone. This table keeps each finding, what was done
-about it and the run that covers it. Figures are from the schematic, at the corners of the
-specification, from the runs named (``sim BENCH`` is ``signoff sim signoff/cedcap.toml BENCH``).
+about it and the run that covers it. Figures are at the corners of the specification, from the
+runs named (``sim BENCH`` is ``signoff sim signoff/cedcap.toml BENCH``, and "CI" the CI run on a
+clean clone of babf585 that the README names). Runs since OTA2 was drawn simulate its extracted
+netlist and the other blocks' schematics. Earlier runs were on the schematic alone.
 
 First review
 ------------
@@ -62,19 +64,20 @@ First review
      - dac bench DNL 0.01 to 0.04 LSB (nominal, no mismatch run). noise bench in calibration mode:
        20 pA/rtHz into the sense node at tt, so about 8 nA rms over the 32-cycle window, an
        estimate from .noise (ngspice's transient is noiseless). cal bench at slow over 30 samples
-       in CI: 1.3 to 17.5 nA after trim, 22 to 1416 nA before.
+       in CI: 0.04 to 17.7 nA after trim, 5 to 1534 nA before.
    * - 7
      - S_short's leakage appears at the port multiplied by 1 + k.
      - medium
      - S_short small and long.
-     - sw bench at fast: about 2 fS across S_short, 0.2 pS at the port. ac bench gport_us 0.55 at
-       fast.
+     - sw bench at fast: about 2 fS across S_short, 0.2 pS at the port. ac bench gport_us 0.58 at
+       fast in CI.
    * - 8
      - The cal bench with a 10 kohm port needs about 90 us, so CI would run too long.
      - medium
      - Offsets read through a 1 kohm port source.
-     - Run times in the README. The port needs about 8 us after the supply ramp to settle to
-       a nA through 1 kohm at slow, so RST is held for 9 us.
+     - Run times in the README. The port needs about 11 us after the supply ramp to settle to
+       a nA through 1 kohm at slow, because the vmid block's divider filter also pulls it, so
+       RST is held for 13 us.
 
 Second review
 -------------
@@ -144,7 +147,11 @@ Loop figures are from the loop bench with OTA2 extracted and the other blocks on
      - Shorter records alone cannot bring CI under 40 minutes.
      - medium
      - The cal bench's time points were traced to their cause and cut.
-     - CI_TEXT
+     - The cal bench took 61 time points a clock cycle, 54 of them within 5 ns of an edge, and
+       XSPICE had lowered trtol to 1 for the analog part. trtol back at the usual control and
+       the clock run only around the calibration cut a cal run at tt from 274 to 104
+       CPU-seconds. The whole CI on a clean clone of babf585 took 11 min 52 s on 8 cores and
+       83 CPU-minutes, with all 30 slow samples on transistors (README, run times).
    * - 12
      - With a resistive port, OTA2's output current divides between OUT's capacitance and the
        path through S_out and R_d, which adds a pole.

@@ -26,8 +26,9 @@ Supply at zero in the operating point
 Offsets read on a port still settling
    With RST released 5 us after the supply ramp, the port was still charging its 500 pF through
    the 1 kohm source (about -4 uA at slow, 4.5 us after the ramp), so the untrimmed offset read
-   2.7 uA at slow. The same held for the trimmed offset 2 us after done. RST is now held for 9 us
-   and the offset after trim is read from 4 us after done, which the slow corner needs.
+   2.7 uA at slow. The same held for the trimmed offset 2 us after done. RST is now held for 13 us,
+   because the vmid block's divider filter also pulls the port for about 11 us after the ramp at
+   slow, and the offset after trim is read from 5 us after done, which the slow corner needs.
 
 OTA1 loop unstable with a current-driven port (open)
    The loop through OTA2, the port and the core resonates near 80 to 90 MHz at tt, because OTA2's
@@ -110,6 +111,39 @@ Matching the delays of the two copy paths made the loop worse
    OTA2 rings near 85 MHz because the 5 pF CMID on R_k's centre tap carries a common-mode current
    that the two unequal copy paths do not cancel. Giving the paths equal delay cost 1.2 deg of
    margin at fast, so it was not kept, and the network damps the ring.
+
+Run time of the calibration bench
+---------------------------------
+
+Time points at every clock edge
+   The cal bench took about 61 time points a clock cycle, 54 of them within 5 ns of an edge,
+   because ngspice cuts the step at each corner of the clock source and then lets it only double
+   a step. XSPICE devices also make ngspice lower trtol to 1 for the whole circuit. We give trtol
+   back as 70, which with the kit's reltol of 1e-4 is the truncation-error control that ngspice
+   applies by default, and run the clock only from ten cycles before RST is released to seven
+   after DONE. At tt the run went from 274 to 104 CPU-seconds, with the offsets unchanged within
+   0.02 nA.
+
+Timestep too small during start-up
+   With trtol 70 and steps of up to 20 ns, 5 of the 33 cal runs (fast and four slow samples)
+   stopped with "timestep too small" at node ibias between 0.8 and 1.6 us, while the blocks start
+   up from the supply ramp. A 5 ns step limit removed every failure in the first 3 us of all 33
+   decks, for about 5% more time.
+
+Sparse solver KLU
+   KLU was 11% faster, but one slow sample then stopped with a singular matrix at the vmid divider
+   node. We kept the default solver.
+
+Clock source without corners
+   A smooth clock source avoided the breakpoints, but the time step then stepped over the 1 ns
+   edges and moved logic edges by up to 11 ns. The clock keeps its PULSE edges.
+
+Operating point that fell back to a transient
+   The vmid bench held the port at VDD/2 with a DC source while the supply was at zero, and gmin
+   and source stepping both failed. A 1 Tohm shunt on every named node, SENSE and REF among them,
+   did not help, so the floating nodes were inside the devices. The port source now ramps with the
+   supply in every transient bench, and no bench falls back. SENSE and REF have a DC path whenever
+   RST is high, because the logic's asynchronous reset sets RES without a clock.
 
 Trim DAC
 --------
