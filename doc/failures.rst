@@ -95,7 +95,7 @@ Damping resistor too small at fast
    The first network of 1 kohm and 20 pF gave 46.5 deg at the OUT probe at fast with a
    current-driven port. rhigh sits at its bcs value and is hot there, so the drawn 1 kohm was
    about 650 ohm and the network's corner moved up into the loop's crossover. R_d is now 1.75 kohm
-   at tt, and C_d 26.4 pF keeps the corner at about a third of the crossover at fast.
+   at tt, and C_d of 26.4 pF kept the corner at about a third of the crossover at fast.
 
 S_out too resistive at slow
    The T-switch S_out measured 3.8 kohm at slow, which with the capacitance on OUT put a pole near
@@ -104,8 +104,9 @@ S_out too resistive at slow
 
 Capacitance off centre after C_d
    C_d adds to Ceq at 100 kHz, so the first network left the slow corner 8 pF from 575 pF. R was
-   re-centred to 31 units and C_d trimmed from 27.4 to 26.4 pF, which leaves 498.0, 565.9 and
-   434.0 pF at tt, slow and fast.
+   re-centred to 31 units and C_d trimmed from 27.4 to 26.4 pF, which left 498.0, 565.9 and
+   434.0 pF at tt, slow and fast. C_d later grew to 30.8 pF for the fast crossing at 1.08 V
+   (doc/crossings.rst).
 
 Matching the delays of the two copy paths made the loop worse
    OTA2 rings near 85 MHz because the 5 pF CMID on R_k's centre tap carries a common-mode current
