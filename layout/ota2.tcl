@@ -77,29 +77,23 @@ proc rect {type x1 y1 x2 y2} {
     paint $type
 }
 
-proc via1_pad {x y} {
-    global pad
-    set h [expr {$pad / 2}]
-    rect m1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+proc square {type x y h} {
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc via2_pad {x y} {
+proc via_pad {below cut above x y} {
     global pad
-    set h [expr {$pad / 2}]
-    rect m2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    square $below $x $y [expr {$pad / 2}]
+    square $above $x $y [expr {$pad / 2}]
+    square $cut $x $y 0.1
 }
+
+proc via1_pad {x y} { via_pad m1 via1 m2 $x $y }
+proc via2_pad {x y} { via_pad m2 via2 m3 $x $y }
 
 proc via_stack_m3_m5 {x y} {
-    set h 0.3
-    rect m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m5 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    foreach type {m3 m4 m5} { square $type $x $y 0.3 }
+    foreach cut {via3 via4} { square $cut $x $y 0.1 }
 }
 
 # a pin is a point on metal1 (or metal3) that is wired up to its net's track
