@@ -69,3 +69,8 @@ check: layout rules
 .PHONY: crossings
 crossings: all layout
 	python3 tools/crossings.py --jobs 4
+
+# datasheet plots from the last `signoff run signoff/cedcap.toml`
+.PHONY: plots
+plots:
+	python3 tools/plots.py build/signoff/cedcap/spec --out doc/figures

@@ -20,6 +20,6 @@ xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp cedcap_analog
 
 .control
 op
-ac dec 40 100 1e6
+ac dec 40 100 1e8
 wrdata ac.txt v(port) i(vsense)
 .endc
