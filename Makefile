@@ -12,7 +12,7 @@ all: netlists rtl
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
-# Schematics are typed out from the device lists and committed
+# Leaves still given as device lists are typed out into schematics and committed
 xschem/%.sch: xschem/%.cell tools/schematic.py
 	python3 tools/schematic.py $< $@
 
@@ -74,3 +74,15 @@ crossings: all layout
 .PHONY: plots
 plots:
 	python3 tools/plots.py build/signoff/cedcap/spec --out doc/figures
+
+# drawn leaves against the netlists of an earlier revision: devices and connections must agree
+BEFORE ?= 2bdf2cd
+.PHONY: compare-netlists
+compare-netlists: netlists
+	@rm -rf build/before && mkdir -p build/before
+	@for cell in $(CELLS); do git show $(BEFORE):xschem/$$cell.sch > build/before/$$cell.sch || exit 1; done
+	@for cell in $(CELLS); do \
+	  HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/before build/before/$$cell.sch > /dev/null || exit 1; \
+	  python3 tools/netlist_diff.py build/before/$$cell.spice build/xschem/$$cell.spice || exit 1; \
+	done

@@ -146,6 +146,22 @@ Operating point that fell back to a transient
    supply in every transient bench, and no bench falls back. SENSE and REF have a DC path whenever
    RST is high, because the logic's asynchronous reset sets RES without a clock.
 
+Calibration logic
+-----------------
+
+Reset test failed every output check
+   In Icarus 13, $isunknown on a concatenation returned 1 even when every bit was known. The
+   reset test now takes the reduction XOR of the outputs and compares it with x.
+
+Reset test missed unknown outputs at the first reset edge
+   Arming the test in one block and checking in another on the same reset edge was a race, so a
+   synchroniser without an asynchronous reset went unseen. Arming and checking are now in one block.
+
+Outputs unknown at power-up in the bench
+   A reset that started high through a declaration gave no edge, so the asynchronous reset never
+   ran before the first clock edge. The bench starts reset low and asserts it at 5 ns. This was the
+   bench, not the logic.
+
 Trim DAC
 --------
 
