@@ -162,6 +162,21 @@ Outputs unknown at power-up in the bench
    ran before the first clock edge. The bench starts reset low and asserts it at 5 ns. This was the
    bench, not the logic.
 
+OpenROAD flow of the logic
+--------------------------
+
+Slack that read zero
+   OpenSTA's worst_slack command returns seconds, so both slacks printed as 0.0000 and would have
+   met their rows without being read. The timing script now sets its time unit to ns.
+
+Extraction that did not reach the timer
+   Maximum and nominal RC rules gave the same slack. The script now writes the SPEF and reads it
+   back, and the slow setup slack moves from 77.85 ns with minimum RC to 77.71 ns with maximum RC.
+
+Core too small
+   A 60 um core was 69% used, so global placement raised the density to 0.79. An 80 um core at
+   density 0.6 cured it, and detailed routing went from 53 s to 20 s.
+
 Trim DAC
 --------
 
