@@ -61,7 +61,6 @@ def write(pins, devices, source):
     for index, (name, model, nets, body, params, comment) in enumerate(devices):
         x, y = (index % COLUMNS) * PITCH_X, (index // COLUMNS) * PITCH_Y
         symbol, pin_places = SYMBOLS[model]
-        prefix = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rhigh": "R", "cap_cmim": "C"}[model]
         fields = [f"name={name}", f"model={model}", "spiceprefix=X", *params]
         if model == "rhigh":
             fields.append(f"body={body}")
@@ -77,7 +76,6 @@ def write(pins, devices, source):
             label += 1
         if comment:
             out.append(f"T {{{comment}}} {x - 60} {y + 50} 0 0 0.25 0.25 {{}}")
-        del prefix
     return "\n".join(out) + "\n"
 
 

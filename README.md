@@ -133,7 +133,7 @@ error control and the cal bench runs its clock only around the calibration (doc/
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: device lists (NAME.cell) and the xschem schematics typed out from them by tools/schematic.py |
+| xschem/ | leaf cells: hand-drawn xschem schematics (ota1, bias, vmid, comp), and device lists (NAME.cell) typed out into schematics by tools/schematic.py for the others |
 | netlist/ | hand-written SPICE of the two upper levels, cedcap_analog and cedcap |
 | rtl/ | the calibration logic in SystemVerilog |
 | benches/ | ngspice benches |
