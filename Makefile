@@ -86,3 +86,12 @@ compare-netlists: netlists
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/before build/before/$$cell.sch > /dev/null || exit 1; \
 	  python3 tools/netlist_diff.py build/before/$$cell.spice build/xschem/$$cell.spice || exit 1; \
 	done
+
+# model yield projection: 10,000 draws fitted to 30 mismatch samples of the model bench at slow
+.PHONY: model-yield
+model-yield: all layout
+	@mkdir -p build/model_yield
+	cp signoff/cedcap.toml build/model_yield/cedcap.toml
+	printf '\n[[spec]]\nname = "model_samples"\nfigure = "model.error_pct"\nmax = 3\nsamples = 30\ncorners = ["slow"]\nreason = "draws the model bench mismatch samples for the projection"\nstretch = true\n' >> build/model_yield/cedcap.toml
+	signoff sim build/model_yield/cedcap.toml model --corner slow --samples 30 --out build/model_yield/runs -j 4
+	python3 -m cedcap.model_bench project build/model_yield/runs/spec/model/slow build/model_yield/runs/spec/model/slow_sample_*

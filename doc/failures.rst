@@ -177,6 +177,19 @@ Core too small
    A 60 um core was 69% used, so global placement raised the density to 0.79. An 80 um core at
    density 0.6 cured it, and detailed routing went from 53 s to 20 s.
 
+Model
+-----
+
+Comparator offset refused in mismatch samples
+   The model bench reads the comparator's offset from the comp bench's ramp, whose 2 mV cases
+   count as errors, so every sample with more than 2 mV of offset was refused as a wrong decision.
+   Only the end of the ramp (14.9 mV) now marks a missing offset.
+
+OTA2 pole and zero that could not be fitted
+   The first fit of OTA2's pole and right-half-plane zero used the -3 dB point and the delay at
+   1 MHz, which has no solution when the zero lies below the pole. The fit now matches magnitude
+   and phase at 20 MHz.
+
 Trim DAC
 --------
 
