@@ -206,6 +206,11 @@ module cal_sar_tb;
   endtask
 
   real offsets[$];
+  // offset before the interrupt, clock cycles or strobe after which it comes, offset after it
+  real interrupt_offsets[9] = '{1500.0, -1500.0, 2222.0, -900.0, -2900.0, 45.0, 1234.5, -1234.5, 600.0};
+  int interrupt_cycles[9] = '{1, 3, 20, 66, 150, 329, 0, 0, 0};
+  int interrupt_strobes[9] = '{0, 0, 0, 0, 0, 0, 1, 5, 8};
+  real after_offsets[9] = '{-700.0, 700.0, -2222.0, 333.3, 2900.0, -45.0, -1234.5, 1234.5, -600.0};
   int cycles;
   int first;
 
@@ -254,32 +259,11 @@ module cal_sar_tb;
     assert_reset("reset while DONE is high after the lower residue extreme");
 
     // Resets in the middle of calibration, each followed by a full calibration
-    interrupt(1500.0, 1, 0);
-    calibrate(-700.0);
-    assert_reset("reset while DONE is high");
-    interrupt(-1500.0, 3, 0);
-    calibrate(700.0);
-    assert_reset("reset while DONE is high");
-    interrupt(2222.0, 20, 0);
-    calibrate(-2222.0);
-    assert_reset("reset while DONE is high");
-    interrupt(-900.0, 66, 0);
-    calibrate(333.3);
-    assert_reset("reset while DONE is high");
-    interrupt(-2900.0, 150, 0);
-    calibrate(2900.0);
-    assert_reset("reset while DONE is high");
-    interrupt(45.0, 329, 0);
-    calibrate(-45.0);
-    assert_reset("reset while DONE is high");
-    interrupt(1234.5, 0, 1);
-    calibrate(-1234.5);
-    assert_reset("reset while DONE is high");
-    interrupt(-1234.5, 0, 5);
-    calibrate(1234.5);
-    assert_reset("reset while DONE is high");
-    interrupt(600.0, 0, 8);
-    calibrate(-600.0);
+    foreach (interrupt_offsets[i]) begin
+      interrupt(interrupt_offsets[i], interrupt_cycles[i], interrupt_strobes[i]);
+      calibrate(after_offsets[i]);
+      if (i < $size(interrupt_offsets) - 1) assert_reset("reset while DONE is high");
+    end
 
     // A reset pulse shorter than a clock period, between two edges
     assert_reset("reset while DONE is high");
