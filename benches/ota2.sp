@@ -67,12 +67,14 @@ reset
 op
 let ix_na = i(vix) * 1e9
 echo "ix_na = $&ix_na"
+* The 1 kohm drive resistors divide with R, so gm is taken against the voltage across R
 ac dec 40 1k 3g
-let gm = real(i(vout)[0])
+let gmac = i(vout) / (v(o1) - v(x))
+let gm = real(gmac[0])
 let gm_us = gm * 1e6
 let avf = real((v(xdut.fa)[0] - v(xdut.fb)[0]) / (v(o1)[0] - v(x)[0]))
 let k = gm * $rmain
-let gmag = abs(i(vout))
+let gmag = abs(gmac)
 let gm3db = abs(gm) / sqrt(2)
 meas ac bw find frequency when gmag=gm3db fall=1
 let bw_mhz = bw / 1e6

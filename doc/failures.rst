@@ -57,6 +57,12 @@ Followers oscillating in common mode
 Output NMOS mirror in triode
    Its cascode gate was set too low. The mirror is now 6u/1u with a 1u/12u diode for the cascode gate.
 
+gm read about 1 % low
+   benches/ota2.sp divided OTA2's output current by the 1 V source drive, but its 1 kohm drive
+   resistors divide with R, so only 0.99 V lies across R and gm read 459.2 instead of 463.7 uS at
+   tt on the extracted OTA2 (signoff sim ota2 --corner tt). The model bench found the gap. The
+   bench now divides by v(O1) - v(X).
+
 OTA1
 ----
 
