@@ -12,10 +12,6 @@ all: netlists rtl
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
-# Leaves still given as device lists are typed out into schematics and committed
-xschem/%.sch: xschem/%.cell tools/schematic.py
-	python3 tools/schematic.py $< $@
-
 # xschem needs its own folder under HOME, which may be empty in CI
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
@@ -75,16 +71,24 @@ crossings: all layout
 plots:
 	python3 tools/plots.py build/signoff/cedcap/spec --out doc/figures
 
-# drawn leaves against the netlists of an earlier revision: devices and connections must agree
+# drawn leaves against the netlists of an earlier revision: devices and connections must agree.
+# AFTER names a later revision to compare instead of the working tree.
 BEFORE ?= 2bdf2cd
+AFTER ?=
+NETLIST_CMD = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 .PHONY: compare-netlists
 compare-netlists: netlists
-	@rm -rf build/before && mkdir -p build/before
-	@for cell in $(CELLS); do git show $(BEFORE):xschem/$$cell.sch > build/before/$$cell.sch || exit 1; done
+	@rm -rf build/before build/after && mkdir -p build/before build/after
 	@for cell in $(CELLS); do \
-	  HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/before build/before/$$cell.sch > /dev/null || exit 1; \
-	  python3 tools/netlist_diff.py build/before/$$cell.spice build/xschem/$$cell.spice || exit 1; \
+	  git show $(BEFORE):xschem/$$cell.sch > build/before/$$cell.sch || exit 1; \
+	  $(NETLIST_CMD) -o $(CURDIR)/build/before build/before/$$cell.sch > /dev/null || exit 1; \
+	  after=build/xschem/$$cell.spice; \
+	  if [ -n "$(AFTER)" ]; then \
+	    git show $(AFTER):xschem/$$cell.sch > build/after/$$cell.sch || exit 1; \
+	    $(NETLIST_CMD) -o $(CURDIR)/build/after build/after/$$cell.sch > /dev/null || exit 1; \
+	    after=build/after/$$cell.spice; \
+	  fi; \
+	  python3 tools/netlist_diff.py build/before/$$cell.spice $$after || exit 1; \
 	done
 
 # model yield projection: 10,000 draws fitted to 30 mismatch samples of the model bench at slow

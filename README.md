@@ -73,8 +73,8 @@ signoff/pending and then runs `signoff run` on every configuration in signoff/ (
 ota2.toml). `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, outside CI (doc/crossings.rst), `make model-yield` makes the model's
 yield projection, `make plots` the datasheet's plots from the last signoff run, and
-`make compare-netlists` checks the drawn leaf schematics against the netlists of an earlier
-revision.
+`make compare-netlists` checks the drawn leaf schematics against the netlists of revision
+2bdf2cd, in which ota2, sw, the DAC and the core were still typed out from device lists.
 
 The project needs ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python
 module, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool. signoff judges every
@@ -104,7 +104,7 @@ usual truncation-error control, and the cal bench runs its clock only around the
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: hand-drawn xschem schematics (ota1, bias, vmid, comp), and device lists (NAME.cell) typed out into schematics by tools/schematic.py for the others |
+| xschem/ | leaf cells, each an xschem schematic drawn by hand, with the reason for each size beside the device |
 | netlist/ | hand-written SPICE of the two upper levels, cedcap_analog and cedcap |
 | rtl/ | the calibration logic in SystemVerilog, its self-checking bench and reset test |
 | benches/ | ngspice benches |
