@@ -72,9 +72,10 @@ plots:
 	python3 tools/plots.py build/signoff/cedcap/spec --out doc/figures
 
 # drawn leaves against the netlists of an earlier revision: devices and connections must agree.
-# AFTER names a later revision to compare instead of the working tree.
+# The DAC's source node clamps came after the drawings, so the working tree differs from BEFORE
+# by those nine devices; AFTER=596d5a9 compares the drawings themselves.
 BEFORE ?= 2bdf2cd
-AFTER ?=
+AFTER ?= 596d5a9
 NETLIST_CMD = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 .PHONY: compare-netlists
 compare-netlists: netlists

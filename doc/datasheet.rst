@@ -187,5 +187,7 @@ Limits of the design
 * The trim corrects the offset at start-up only. DC current drawn from X reaches the port as
   k I_X after the trim, up to 4.6 nA at fast.
 * The capacitance over mismatch at slow, above.
-* During the supply ramp the trim DAC's internal source nodes swing below VSS in simulation, which
-  is not yet mended (signoff/pending).
+* During the supply ramp the trim DAC's internal source nodes are pulled below VSS while the long
+  sources' channels form. A thick-oxide clamp on each node holds them above -0.6 V at slow (cal
+  bench, schematic), which leaves about 1.6 V across the steering switches' gate oxide at 1.08 V
+  for a few hundred nanoseconds once per start-up. The swing was not measured at fast.

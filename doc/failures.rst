@@ -208,6 +208,18 @@ Slow gate line after the supply ramp
    to 7 us to slew. A start-up aid (a 16-unit replica, a 0.3 uA detector and a bounded sink) now
    pulls it in. A hard aid overshot by about 0.4 V, so its current is mirrored from IB and bounded.
 
+Source nodes below VSS during the supply ramp
+   While the array's gate line falls after the ramp, the steering switches are both off and the
+   40 um long sources draw their channel charge from their drains, so NODE0 to NODE7 swung to
+   -2.8 to -3.2 V at slow in a DAC-only ramp with code 128 and to -1.4 V in the cal bench
+   (mismatch sample 11). The kit's non-quasi-static model (rfmode=1 on the sources) still gave
+   -0.8 V. A gate-grounded thin-oxide clamp (0.15u/1u) held the nodes at -0.42 V but leaked 3 to
+   9 nA at fast and 85 C, which took the DAC bench's DNL from 0.02 to 1.36 LSB. A thick-oxide
+   clamp (sg13_hv_nmos 1u/0.45u) leaks under 1 pA and holds -0.56 V, but one slow mismatch sample
+   of the cal bench then stopped with a time step too small at 1.6 us. The clamp is now 1u/1u,
+   which holds -0.55 V, keeps the DNL at 0.02 LSB at fast and runs all 30 slow samples (offset
+   0.19 to 17.5 nA, `signoff sim signoff/cedcap.toml cal --corner slow`, schematic).
+
 OTA2 layout
 -----------
 

@@ -79,6 +79,20 @@ T {which keeps the line free until the bias is up.} 600 424 0 0 0.25 0.25 {}
 T {sink, 128.5 LSB at OUT = VDD/2, sized at tt} 4560 270 0 0 0.25 0.25 {}
 T {MSINKTOP 16.56u/1u x2} 4560 288 0 0 0.25 0.25 {}
 T {MSINKBOTTOM 2.07u/8u} 4560 306 0 0 0.25 0.25 {}
+T {MCLAMP7 hv 1u/1u} 1350 -434 0 0 0.25 0.25 {}
+T {MCLAMP6 hv 1u/1u} 1750 -434 0 0 0.25 0.25 {}
+T {MCLAMP5 hv 1u/1u} 2150 -434 0 0 0.25 0.25 {}
+T {MCLAMP4 hv 1u/1u} 2550 -434 0 0 0.25 0.25 {}
+T {MCLAMP3 hv 1u/1u} 2950 -434 0 0 0.25 0.25 {}
+T {MCLAMP2 hv 1u/1u} 3350 -434 0 0 0.25 0.25 {}
+T {MCLAMP1 hv 1u/1u} 3750 -434 0 0 0.25 0.25 {}
+T {MCLAMP0 hv 1u/1u} 4150 -434 0 0 0.25 0.25 {}
+T {MCLAMPHALF hv 1u/1u} 4550 -434 0 0 0.25 0.25 {}
+T {source node clamps, MCLAMP7 to MCLAMPHALF, thick-oxide NMOS 1u/1u, gate and source on VSS} 1200 170 0 0 0.25 0.25 {}
+T {While the array's channels form after the supply ramp, both steering switches are off and the long} 1200 188 0 0 0.25 0.25 {}
+T {sources pull their drains below VSS (to -3 V in the quasi-static model at slow, -0.8 V in the kit's} 1200 206 0 0 0.25 0.25 {}
+T {non-quasi-static one). Each clamp holds its node above -0.6 V. Thin-oxide clamps leaked 3 to 9 nA at} 1200 224 0 0 0.25 0.25 {}
+T {fast and 85 C beside a 23 nA LSB, the thick-oxide ones under 1 pA.} 1200 242 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -240 -660 0 1 {name=p0 lab=VDD}
 C {devices/iopin.sym} -240 240 0 1 {name=p1 lab=VSS}
 C {devices/ipin.sym} -240 20 0 0 {name=p2 lab=IB}
@@ -574,3 +588,66 @@ N 4820 110 4820 130 {lab=SINKMID}
 N 4820 130 4820 150 {lab=SINKMID}
 C {devices/lab_wire.sym} 4820 130 0 1 {name=l119 sig_type=std_logic lab=SINKMID}
 N 4820 210 4820 240 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -330 0 0 {name=MCLAMP7 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 1340 -400 1340 -360 {lab=NODE7}
+C {devices/lab_pin.sym} 1340 -330 0 0 {name=lclamp7b sig_type=std_logic lab=VSS}
+N 1340 -300 1340 -280 {lab=VSS}
+N 1300 -330 1300 -280 {lab=VSS}
+N 1300 -280 1340 -280 {lab=VSS}
+C {devices/lab_pin.sym} 1340 -280 0 1 {name=lclamp7s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -330 0 0 {name=MCLAMP6 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 1740 -400 1740 -360 {lab=NODE6}
+C {devices/lab_pin.sym} 1740 -330 0 0 {name=lclamp6b sig_type=std_logic lab=VSS}
+N 1740 -300 1740 -280 {lab=VSS}
+N 1700 -330 1700 -280 {lab=VSS}
+N 1700 -280 1740 -280 {lab=VSS}
+C {devices/lab_pin.sym} 1740 -280 0 1 {name=lclamp6s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -330 0 0 {name=MCLAMP5 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 2140 -400 2140 -360 {lab=NODE5}
+C {devices/lab_pin.sym} 2140 -330 0 0 {name=lclamp5b sig_type=std_logic lab=VSS}
+N 2140 -300 2140 -280 {lab=VSS}
+N 2100 -330 2100 -280 {lab=VSS}
+N 2100 -280 2140 -280 {lab=VSS}
+C {devices/lab_pin.sym} 2140 -280 0 1 {name=lclamp5s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -330 0 0 {name=MCLAMP4 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 2540 -400 2540 -360 {lab=NODE4}
+C {devices/lab_pin.sym} 2540 -330 0 0 {name=lclamp4b sig_type=std_logic lab=VSS}
+N 2540 -300 2540 -280 {lab=VSS}
+N 2500 -330 2500 -280 {lab=VSS}
+N 2500 -280 2540 -280 {lab=VSS}
+C {devices/lab_pin.sym} 2540 -280 0 1 {name=lclamp4s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 -330 0 0 {name=MCLAMP3 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 2940 -400 2940 -360 {lab=NODE3}
+C {devices/lab_pin.sym} 2940 -330 0 0 {name=lclamp3b sig_type=std_logic lab=VSS}
+N 2940 -300 2940 -280 {lab=VSS}
+N 2900 -330 2900 -280 {lab=VSS}
+N 2900 -280 2940 -280 {lab=VSS}
+C {devices/lab_pin.sym} 2940 -280 0 1 {name=lclamp3s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 -330 0 0 {name=MCLAMP2 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 3340 -400 3340 -360 {lab=NODE2}
+C {devices/lab_pin.sym} 3340 -330 0 0 {name=lclamp2b sig_type=std_logic lab=VSS}
+N 3340 -300 3340 -280 {lab=VSS}
+N 3300 -330 3300 -280 {lab=VSS}
+N 3300 -280 3340 -280 {lab=VSS}
+C {devices/lab_pin.sym} 3340 -280 0 1 {name=lclamp2s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3720 -330 0 0 {name=MCLAMP1 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 3740 -400 3740 -360 {lab=NODE1}
+C {devices/lab_pin.sym} 3740 -330 0 0 {name=lclamp1b sig_type=std_logic lab=VSS}
+N 3740 -300 3740 -280 {lab=VSS}
+N 3700 -330 3700 -280 {lab=VSS}
+N 3700 -280 3740 -280 {lab=VSS}
+C {devices/lab_pin.sym} 3740 -280 0 1 {name=lclamp1s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4120 -330 0 0 {name=MCLAMP0 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 4140 -400 4140 -360 {lab=NODE0}
+C {devices/lab_pin.sym} 4140 -330 0 0 {name=lclamp0b sig_type=std_logic lab=VSS}
+N 4140 -300 4140 -280 {lab=VSS}
+N 4100 -330 4100 -280 {lab=VSS}
+N 4100 -280 4140 -280 {lab=VSS}
+C {devices/lab_pin.sym} 4140 -280 0 1 {name=lclamp0s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4520 -330 0 0 {name=MCLAMPHALF model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+N 4540 -400 4540 -360 {lab=NODEHALF}
+C {devices/lab_pin.sym} 4540 -330 0 0 {name=lclampHALFb sig_type=std_logic lab=VSS}
+N 4540 -300 4540 -280 {lab=VSS}
+N 4500 -330 4500 -280 {lab=VSS}
+N 4500 -280 4540 -280 {lab=VSS}
+C {devices/lab_pin.sym} 4540 -280 0 1 {name=lclampHALFs sig_type=std_logic lab=VSS}

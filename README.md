@@ -73,8 +73,9 @@ signoff/pending and then runs `signoff run` on every configuration in signoff/ (
 ota2.toml). `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, outside CI (doc/crossings.rst), `make model-yield` makes the model's
 yield projection, `make plots` the datasheet's plots from the last signoff run, and
-`make compare-netlists` checks the drawn leaf schematics against the netlists of revision
-2bdf2cd, in which ota2, sw, the DAC and the core were still typed out from device lists.
+`make compare-netlists` checks the leaf schematics as drawn in revision 596d5a9 against the
+netlists of revision 2bdf2cd, in which ota2, sw, the DAC and the core were still typed out from
+device lists (`AFTER=` compares the working tree instead).
 
 The project needs ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python
 module, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off tool. signoff judges every
