@@ -30,12 +30,13 @@ Offsets read on a port still settling
    because the vmid block's divider filter also pulls the port for about 11 us after the ramp at
    slow, and the offset after trim is read from 5 us after done, which the slow corner needs.
 
-OTA1 loop unstable with a current-driven port (open)
+OTA1 loop unstable with a current-driven port
    The loop through OTA2, the port and the core resonates near 80 to 90 MHz at tt, because OTA2's
    common-mode current reaches OUT through two copy paths that do not match there, and with 2 pF
    on the port the port pole sits below OTA1's GBW. Three attempts are in the design review. The
    loop bench first judged only the first unity crossing and missed a second one at 89 MHz
-   through 10 kohm. It now judges every crossing, with 100 points a decade.
+   through 10 kohm. It now judges every crossing, with 100 points a decade. The port damping
+   network mends it (OTA1 loop and the port, below).
 
 OTA2
 ----
@@ -62,6 +63,29 @@ gm read about 1 % low
    resistors divide with R, so only 0.99 V lies across R and gm read 459.2 instead of 463.7 uS at
    tt on the extracted OTA2 (signoff sim ota2 --corner tt). The model bench found the gap. The
    bench now divides by v(O1) - v(X).
+
+Capacitance over mismatch at slow (open)
+   At slow the nominal Ceq is 570.8 pF, 4.2 pF under the limit, and the model's projection puts
+   66.5% of parts inside 425 to 575 pF. The ota2 bench over the 30 slow samples on the schematic
+   gives k a 2.20% sigma. With mismatch left on one group at a time (mm_ok=0 on the rest) the NMOS
+   output mirror gives 1.26%, the PMOS copies 1.08%, R_k 0.98% (R and R_k together 0.80%, which
+   shows the scatter of 30 samples) and the followers and bias under 0.05%. Three attempts on the schematic, none adopted:
+
+   1. NMOS mirror 12u/2u instead of 6u/1u: k sigma 1.88%, OTA2's bandwidth 240 instead of 337 MHz
+      at slow.
+   2. PMOS copies and shunts 24u/0.8u instead of 12u/0.4u: 1.39%, bandwidth 95 MHz.
+   3. Each R_k unit as four units (24 in all): 1.91%.
+
+   All three together give 0.95% (72 MHz), which by scaling the model's spread (not a model run)
+   would still leave only about 79% inside the limits, because the corners use most of the window.
+   The larger part of k's corner spread comes from the followers' sinks: at slow FA sits 0.2 V
+   above VSS, the sink is barely saturated, and its conductance adds 5.5% to k at slow, 2.9% at tt
+   and 1.5% at fast (ideal sinks give k 91.4, 90.2 and 88.2 against 96.4, 92.8 and 89.5). A sink
+   of 140u/8u raised the current by 45% and OTA2's overshoot at slow to 27% (limit 15%), and a
+   self-cascoded sink starved the followers. Flattening k over the corners needs a sink that stays
+   saturated at 0.2 V with the same current, and then a new OTA2 layout. The figures are from
+   `signoff sim ... ota2 --corner slow --samples 30` on the schematic with edited copies of its
+   netlist.
 
 OTA1
 ----
