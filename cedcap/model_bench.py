@@ -197,10 +197,14 @@ def run(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    errors = folder / f"{name}.err"
+    # ngspice's notes on stderr can land in the middle of an echoed value line, so the two
+    # streams are kept apart
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode} (see {log})")
+        raise BenchError(f"{name}: ngspice exited with {done.returncode} (see {log} and {errors})")
+    parse_values(errors.read_text(errors="replace"), name)
     return parse_values(log.read_text(errors="replace"), name)
 
 

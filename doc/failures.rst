@@ -215,6 +215,12 @@ Comparator offset refused in mismatch samples
    count as errors, so every sample with more than 2 mV of offset was refused as a wrong decision.
    Only the end of the ramp (14.9 mV) now marks a missing offset.
 
+Value line broken by a note on stderr
+   In the yield projection the model bench stopped at slow mismatch sample 10 with no value for
+   i_127_0, because ngspice's "Starting dynamic gmin stepping" note on stderr landed in the middle
+   of the echoed value line. The bench now keeps stderr in a file of its own and checks both for
+   errors.
+
 OTA2 pole and zero that could not be fitted
    The first fit of OTA2's pole and right-half-plane zero used the -3 dB point and the delay at
    1 MHz, which has no solution when the zero lies below the pole. The fit now matches magnitude
