@@ -75,9 +75,9 @@ Equivalent capacitance, fast at 1.08 V       427.4                   pF        a
 Equivalent capacitance, samples at tt        489.4           518.0   pF        ac, 30 samples
 Admittance phase, 20 kHz to 200 kHz          83.7            89.2    deg       ac, 3 corners
 Port conductance near DC                     0.50    0.52    0.58    uS        ac, 3 corners
-Port offset current after trim, samples      0.19            17.1    nA        cal, 30 samples
+Port offset current after trim, samples      0.38            16.3    nA        cal, 30 samples
 Port offset current after trim, corners      1.0     7.4     7.4     nA        cal, 3 corners
-Port offset current before trim, samples     5               1536    nA        cal, 30 samples
+Port offset current before trim, samples     13              1533    nA        cal, 30 samples
 Calibration time                                     330             cycles    cal, 3 corners
 Supply current after calibration             217     248     273     uA        cal, 3 corners
 OTA1 loop phase margin, worst port case      55.1    63.2    65.6    deg       loop, 3 corners
@@ -138,22 +138,22 @@ Error against the ac bench     -0.14%    -0.09%    -0.21%
 
 ``make model-yield`` runs the model bench on the 30 fixed-seed mismatch samples at slow, fits a
 normal distribution to each block parameter and draws 10,000 parts from them. The result, from
-the model:
+the model, run on a clean clone of e67030b:
 
 ==============================================  ===========
 Projected share of parts at slow                Model
 ==============================================  ===========
 Ceq within 425 to 575 pF                        66.5%
 Ceq within 450 to 550 pF                        2.4%
-Offset after trim at most 40 nA                 100% (worst 18.4 nA)
+Offset after trim at most 40 nA                 100% (worst 19.0 nA)
 ==============================================  ===========
 
 The capacitance projection is the weak point of the design: gm2, and so k, varies with a sigma of
 1.95% across the samples, and the slow corner sits at 570.8 pF, 4.2 pF under the limit. CI judges
 the capacitance over mismatch only at tt, where the 30 transistor samples stay within 489.4 to
 518.0 pF. On the offset, the model and the transistors agree on the scale: the 30 transistor
-samples at slow end at 0.19 to 17.1 nA after trim, and the model's worst of 10,000 draws is
-18.4 nA. The model's nominal offset after trim is lower than the transistors' (2.9 against 7.4 nA
+samples at slow end at 0.38 to 16.3 nA after trim, and the model's worst of 10,000 draws is
+19.0 nA. The model's nominal offset after trim is lower than the transistors' (2.9 against 7.4 nA
 at tt) because it leaves out the VRST error and the charge injection of the reset switches.
 
 Calibration logic

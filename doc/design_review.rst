@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had only the specification 
 again later from the plan and specification alone. This table keeps each finding, what was done
 about it and the run that covers it. Figures are at the corners of the specification, from the
 runs named (``sim BENCH`` is ``signoff sim signoff/cedcap.toml BENCH``, and "CI" the CI run on a
-clean clone of b99dec2 that the README names). Runs since OTA2 was drawn simulate its extracted
+clean clone of c8afa71 that the README names). Runs since OTA2 was drawn simulate its extracted
 netlist and the other blocks' schematics. Earlier runs were on the schematic alone.
 
 First review
@@ -64,7 +64,7 @@ First review
      - dac bench DNL 0.01 to 0.04 LSB (nominal, no mismatch run). noise bench in calibration mode:
        20 pA/rtHz into the sense node at tt, so about 8 nA rms over the 32-cycle window, an
        estimate from .noise (ngspice's transient is noiseless). cal bench at slow over 30 samples
-       in CI: 0.19 to 17.1 nA after trim, 5 to 1536 nA before.
+       in CI: 0.38 to 16.3 nA after trim, 13 to 1533 nA before.
    * - 7
      - S_short's leakage appears at the port multiplied by 1 + k.
      - medium
@@ -150,8 +150,8 @@ Loop figures are from the loop bench with OTA2 extracted and the other blocks on
      - The cal bench took 61 time points a clock cycle, 54 of them within 5 ns of an edge, and
        XSPICE had lowered trtol to 1 for the analog part. trtol back at the usual control and
        the clock run only around the calibration cut a cal run at tt from 274 to 104
-       CPU-seconds. The whole CI on a clean clone of b99dec2 took 10 min 43 s on 8 cores and
-       78 CPU-minutes, with all 30 slow samples on transistors (README, run times).
+       CPU-seconds. The whole CI on a clean clone of c8afa71 took 12 min 41 s on 8 cores and
+       92 CPU-minutes, with all 30 slow samples on transistors (README, run times).
    * - 12
      - With a resistive port, OTA2's output current divides between OUT's capacitance and the
        path through S_out and R_d, which adds a pole.

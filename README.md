@@ -39,7 +39,7 @@ current.
 
 The datasheet (doc/datasheet.rst) gives every figure, the plots, the model's yield projection and
 the limits of the design. The main rows from `signoff run signoff/cedcap.toml` inside
-`bash .ci/run` on a clean clone of commit b99dec2 (SIGNOFF PASS for cedcap.toml and ota2.toml) are
+`bash .ci/run` on a clean clone of commit c8afa71 (SIGNOFF PASS for cedcap.toml and ota2.toml) are
 below. OTA2 is simulated from its extracted layout and the other blocks from their schematics
 with estimated wire loads, at tt (1.2 V, 27 C), slow (ss, res and cap wcs, 1.08 V, -40 C) and fast
 (ff, bcs, 1.32 V, 85 C).
@@ -49,14 +49,14 @@ with estimated wire loads, at tt (1.2 V, 27 C), slow (ss, res and cap wcs, 1.08 
 | Ceq at 100 kHz, whole circuit after calibration | 425 to 575 pF | 502.3 | 570.7 | 438.0 |
 | Admittance phase, 20 to 200 kHz | 80 to 100 deg | 86.0 to 89.1 | 83.7 to 89.0 | 87.5 to 89.2 |
 | OTA1 loop phase margin, worst port case | at least 50 deg | 63.2 | 65.6 | 55.1 |
-| Port offset after trim, 30 samples | at most 40 nA | | 0.19 to 17.1 | |
+| Port offset after trim, 30 samples | at most 40 nA | | 0.38 to 16.3 | |
 | Calibration time | at most 400 cycles | 330 | 330 | 330 |
 | Supply current | at most 300 uA at tt | 248 | 217 | 273 |
 | Model Ceq against the transistors (model) | within 3% | -0.14% | -0.09% | -0.21% |
 | Logic bench failures, flow slack slow and fast, route violations | 0, at least 0, 0 | 0, 0.41 ns, 0.14 ns, 0 | | |
 
 The OTA2 layout has zero DRC errors in the kit's deck, an LVS match of 71 devices and 34,111 um2,
-and its gm is 459.2 uS at tt on the extracted netlist. R is 31 units and R_k six units of the same
+and its gm is 463.7 uS at tt on the extracted netlist. R is 31 units and R_k six units of the same
 rhigh unit (w 1 um, l 4.26 um) in one common-centroid row with dummies. The crossings of the
 specification's ranges are in doc/crossings.rst, and what is still open is in signoff/pending.
 
@@ -94,10 +94,10 @@ is the user and system time of `bash .ci/run` and its children, from /usr/bin/ti
 | model bench, one corner | about 1 minute |
 | OpenROAD flow of the logic | about 70 seconds on 2 cores |
 | signoff/ota2.toml (DRC, LVS, extraction, gm at three corners, the layout fault) | under 1 minute |
-| whole CI (`bash .ci/run`), 8 cores | 10 min 43 s wall, 78 CPU-minutes |
+| whole CI (`bash .ci/run`), 8 cores | 12 min 41 s wall, 92 CPU-minutes |
 
 The 33 cal runs (three corners and 30 slow samples) are most of it. On a 2-core machine the same
-CPU time would take about 40 minutes. The cal and top benches give the analog part back ngspice's
+CPU time would take about 46 minutes. The cal and top benches give the analog part back ngspice's
 usual truncation-error control, and the cal bench runs its clock only around the calibration
 (doc/failures.rst).
 
