@@ -114,5 +114,5 @@ usual truncation-error control, and the cal bench runs its clock only around the
 | tests/ | pytest tests, and test inputs in tests/cases |
 | signoff/ | configuration, copy of the locked limits, pending list |
 | layout/ | the OTA2 layout script for Magic, the step that adds the rhigh marks, and its picture |
-| tools/ | the schematic writer, our own LU.b and wide-line spacing check, the crossings runner, the netlist comparison, the datasheet plots |
+| tools/ | our own LU.b and wide-line spacing check, the crossings runner, the netlist comparison, the datasheet plots |
 | doc/ | design review, crossings, design failures |
