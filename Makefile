@@ -2,6 +2,7 @@
 CELLS := bias vmid ota1 ota2 core sw dac comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
+NETLIST_CMD = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -15,8 +16,7 @@ netlists: $(NETLISTS)
 # xschem needs its own folder under HOME, which may be empty in CI
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $<
+	$(NETLIST_CMD) -o $(CURDIR)/build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 rtl: build/rtl/cal_sar.vvp
@@ -76,7 +76,6 @@ plots:
 # by those nine devices; AFTER=596d5a9 compares the drawings themselves.
 BEFORE ?= 2bdf2cd
 AFTER ?= 596d5a9
-NETLIST_CMD = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 .PHONY: compare-netlists
 compare-netlists: netlists
 	@rm -rf build/before build/after && mkdir -p build/before build/after

@@ -128,11 +128,8 @@ module cal_sar_tb;
     #1 check_reset_state({when, ", held"});
   endtask
 
-  // Releases reset 20 ns after a falling edge and counts rising edges up to the one that
-  // raises DONE, as the cal bench counts them.
-  task automatic release_reset(output int cycles);
-    @(negedge clk);
-    #20 rst = 1'b0;
+  // Counts rising edges up to the one that raises DONE, as the cal bench counts them
+  task automatic count_to_done(output int cycles);
     cycles = 0;
     while (cycles < WAIT_LIMIT) begin
       @(posedge clk);
@@ -140,6 +137,13 @@ module cal_sar_tb;
       #1;
       if (done === 1'b1) break;
     end
+  endtask
+
+  // Releases reset 20 ns after a falling edge
+  task automatic release_reset(output int cycles);
+    @(negedge clk);
+    #20 rst = 1'b0;
+    count_to_done(cycles);
   endtask
 
   task automatic set_offset(input real offset);
@@ -274,13 +278,7 @@ module cal_sar_tb;
     #10 rst = 1'b1;
     #20 rst = 1'b0;
     first = strobes;
-    cycles = 0;
-    while (cycles < WAIT_LIMIT) begin
-      @(posedge clk);
-      cycles++;
-      #1;
-      if (done === 1'b1) break;
-    end
+    count_to_done(cycles);
     judge_trim(-1800.0, cycles, strobes - first);
 
     $display("checks = %0d", checks);
