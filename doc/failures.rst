@@ -248,7 +248,12 @@ Source nodes below VSS during the supply ramp
    clamp (sg13_hv_nmos 1u/0.45u) leaks under 1 pA and holds -0.56 V, but one slow mismatch sample
    of the cal bench then stopped with a time step too small at 1.6 us. The clamp is now 1u/1u,
    which holds -0.55 V, keeps the DNL at 0.02 LSB at fast and runs all 30 slow samples (offset
-   0.19 to 17.5 nA, `signoff sim signoff/cedcap.toml cal --corner slow`, schematic).
+   0.19 to 17.5 nA, `signoff sim signoff/cedcap.toml cal --corner slow`, schematic). All figures
+   here are from the schematic. The DNL figures are from the dac bench at fast. The DAC-only ramp,
+   the NQS runs, the clamp leakage sweeps and the sample 11 reruns were decks outside the project,
+   made from the signoff run folders and not committed. The 30-sample offsets came from the
+   device-list netlist, whose device order gives other mismatch draws than the drawn one (CI on
+   the drawn netlist: 0.38 to 16.3 nA).
 
 OTA2 layout
 -----------
