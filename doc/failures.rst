@@ -83,9 +83,9 @@ Capacitance over mismatch at slow (open)
    and 1.5% at fast (ideal sinks give k 91.4, 90.2 and 88.2 against 96.4, 92.8 and 89.5). A sink
    of 140u/8u raised the current by 45% and OTA2's overshoot at slow to 27% (limit 15%), and a
    self-cascoded sink starved the followers. Flattening k over the corners needs a sink that stays
-   saturated at 0.2 V with the same current, and then a new OTA2 layout. The figures are from
-   `signoff sim ... ota2 --corner slow --samples 30` on the schematic with edited copies of its
-   netlist.
+   saturated at 0.2 V with the same current, and then a new OTA2 layout. The figures are from the
+   ota2 bench on the schematic (`signoff sim` at each corner, and with `--samples 30` at slow), run
+   again outside the project on edited copies of its netlist, which are not committed.
 
 OTA1
 ----
