@@ -91,7 +91,8 @@ compare-netlists: netlists
 	  python3 tools/netlist_diff.py build/before/$$cell.spice $$after || exit 1; \
 	done
 
-# model yield projection: 10,000 draws fitted to 30 mismatch samples of the model bench at slow
+# model yield projection with the offsets: 10,000 draws fitted to 30 mismatch samples of the whole
+# model bench at slow. The bench's own yield_pct covers Ceq alone, from OTA2 and the core.
 .PHONY: model-yield
 model-yield: all layout
 	@mkdir -p build/model_yield

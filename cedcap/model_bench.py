@@ -19,17 +19,52 @@ COMPARATOR_RAMP_MV = 14.9
 WIRE_LOADS = ("PORT", "CT", "X", "OUT", "SENSE")
 VALUE = re.compile(r"^value (\w+) = (\S+)\s*$")
 
+# yield projection: mismatch samples of OTA2 and the core, then draws of the model
+YIELD_SAMPLES = 30
+YIELD_DRAWS = 10000
+YIELD_SEED = 1
+# a sample needs gm2 at 1 kHz alone, so its sweep stops at 10 kHz and saves a second a sample
+SAMPLE_SWEEP = "dec 1 1k 10k"
+CORNER_SECTION = re.compile(r"^(\.lib\s+\S+\s+)((?:mos|res|cap|hbt)_\w+)\s*$", re.IGNORECASE)
+
 
 class BenchError(RuntimeError):
     pass
 
 
-def prelude(title):
-    header = os.environ.get("SIGNOFF_HEADER")
+def prelude(title, header=None):
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    header = header or os.environ.get("SIGNOFF_HEADER")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set, so the corner is unknown")
     return f"* {title}\n.include {header}\n.include {netlist}\n"
+
+
+def sample_header(text, seed):
+    """A mismatch sample's header from the corner's: the kit's *_mismatch sections and its own seed."""
+    lines, drawn, seeded = [], [], False
+    for line in text.splitlines():
+        found = CORNER_SECTION.match(line.strip())
+        if found:
+            if found[2].lower().endswith("_mismatch"):
+                raise BenchError(f"the header already draws mismatch ({found[2]}), so it is a sample itself")
+            line = f"{found[1]}{found[2]}_mismatch"
+            drawn.append(found[2].lower())
+        elif line.lower().startswith(".option") and re.search(r"\bseed\s*=", line, re.IGNORECASE):
+            line = re.sub(r"\bseed\s*=\s*\S+", f"seed={seed}", line, flags=re.IGNORECASE)
+            seeded = True
+        lines.append(line)
+    if not any(section.startswith("mos_") for section in drawn):
+        raise BenchError("the header holds no MOS corner section to draw mismatch from")
+    if not seeded:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def is_sample(text):
+    """Whether a header already draws one mismatch sample."""
+    return any((found := CORNER_SECTION.match(line.strip())) and found[2].lower().endswith("_mismatch")
+               for line in text.splitlines())
 
 
 def supplies():
@@ -41,8 +76,8 @@ Rbias vdd ib 10Meg
 
 # Block decks
 
-def ota2_deck():
-    return prelude("OTA2 for the model") + supplies() + """.param vd=0
+def ota2_deck(header=None, sweep="dec 20 1k 1g"):
+    return prelude("OTA2 for the model", header) + supplies() + """.param vd=0
 * O1 and X about VDD/2 as in the ota2 bench, OUT held at VDD/2 through 100 ohm
 Vo1 o1s 0 DC {vdd/2+vd/2} AC 0.5
 Vx xs 0 DC {vdd/2-vd/2} AC 0.5 180
@@ -66,7 +101,7 @@ let rmain = (v(o1) - v(x)) / (-i(vo1))
 echo "value rmain = $&rmain"
 alterparam vd=0
 reset
-ac dec 20 1k 1g
+ac """ + sweep + """
 let vr = v(o1) - v(x)
 let gm = i(vout) / vr
 let avf = (v(xdut.fa) - v(xdut.fb)) / vr
@@ -138,10 +173,10 @@ PASSIVE_PINS = {
 }
 
 
-def passive_deck(cell, driven):
+def passive_deck(cell, driven, header=None):
     """One pin driven by 1 V of AC, every other pin held at VDD/2 by a source."""
     pins = PASSIVE_PINS[cell]
-    text = prelude(f"{cell} admittances for the model") + "Vdd vdd 0 DC {vdd}\n"
+    text = prelude(f"{cell} admittances for the model", header) + "Vdd vdd 0 DC {vdd}\n"
     for pin in pins:
         text += f"V{pin} {pin} 0 DC {{vdd/2}}" + (" AC 1" if pin == driven else "") + "\n"
     if cell == "core":
@@ -252,19 +287,25 @@ def wire_loads(path=ROOT / "netlist/cedcap_analog.sp"):
 
 # Block figures
 
-def ota2_figures(folder, values):
+def ota2_gain(folder, values):
+    """gm2 at the sweep's first point and R, the two figures that set k."""
     data = measure.read_wrdata(folder / "ota2_ac.txt", ["gm", "avf"])
-    freq, gm = data["scale"], data["gm"]
-    gm_dc = gm[0].real
+    gm_dc = data["gm"][0].real
     if gm_dc <= 0:
         raise BenchError(f"ota2: gm of {gm_dc:g} S is not positive")
+    return data, {"gm2": gm_dc, "r_main": need(values, "rmain", "ota2")}
+
+
+def ota2_figures(folder, values):
+    data, gain = ota2_gain(folder, values)
+    freq, gm, gm_dc = data["scale"], data["gm"], gain["gm2"]
 
     # one pole and one zero fitted where OTA1's loop crosses over
     pole_hz, zero_hz = model.pole_zero_fit(OTA2_FIT_HZ, at(freq, gm, OTA2_FIT_HZ) / gm_dc)
     return {
         "gm2": gm_dc,
         "avf": data["avf"][0].real,
-        "r_main": need(values, "rmain", "ota2"),
+        "r_main": gain["r_main"],
         "ota2_pole_hz": pole_hz,
         "ota2_zero_hz": zero_hz,
         "ix": need(values, "ix", "ota2"),
@@ -278,10 +319,22 @@ def passive_admittances(folder, cell, driven):
     return data["scale"], {pin: data[pin] for pin in pins}
 
 
+def core_capacitance(folder):
+    freq, drive_ct = passive_admittances(folder, "core", "ct")
+    return at(freq, drive_ct["x"], model.CEQ_HZ).imag / (2 * math.pi * model.CEQ_HZ)
+
+
+def damping(folder):
+    """R_d and C_d as a series pair, from the port's own admittance."""
+    freq, drive_port = passive_admittances(folder, "core", "port")
+    z_damp = 1 / -at(freq, drive_port["port"], model.CEQ_HZ)
+    return z_damp.real, -1 / (2 * math.pi * model.CEQ_HZ * z_damp.imag)
+
+
 def core_figures(folder):
     omega = 2 * math.pi * model.CEQ_HZ
+    c_core = core_capacitance(folder)
     freq, drive_ct = passive_admittances(folder, "core", "ct")
-    c_core = at(freq, drive_ct["x"], model.CEQ_HZ).imag / omega
     c_ct = (-at(freq, drive_ct["ct"], model.CEQ_HZ).imag - at(freq, drive_ct["x"], model.CEQ_HZ).imag) / omega
     freq, drive_o1 = passive_admittances(folder, "core", "o1")
     c_feedback = at(freq, drive_o1["x"], model.CEQ_HZ).imag / omega
@@ -289,16 +342,15 @@ def core_figures(folder):
     c_x = (-at(freq, drive_x["x"], model.CEQ_HZ).imag) / omega - c_core - c_feedback
     freq, drive_sense = passive_admittances(folder, "core", "sense")
     c_sense = -at(freq, drive_sense["sense"], model.CEQ_HZ).imag / omega
-    freq, drive_port = passive_admittances(folder, "core", "port")
-    z_damp = 1 / -at(freq, drive_port["port"], model.CEQ_HZ)
+    r_damp, c_damp = damping(folder)
     return {
         "c_core": c_core,
         "c_ct": c_ct,
         "c_feedback": c_feedback,
         "c_x": c_x,
         "c_sense": c_sense,
-        "r_damp": z_damp.real,
-        "c_damp": -1 / (omega * z_damp.imag),
+        "r_damp": r_damp,
+        "c_damp": c_damp,
     }
 
 
@@ -449,20 +501,67 @@ def figures(parameters, trim, ceq_transistors):
     }
 
 
+# Yield projection
+
+def sample_figures(folder, header, seed):
+    """k's figures and the core's capacitances in one mismatch sample of the corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(sample_header(header, seed))
+    _, found = ota2_gain(folder, run(folder, "ota2", ota2_deck(path, SAMPLE_SWEEP)))
+    for pin in ("ct", "port"):
+        run(folder, f"core_{pin}", passive_deck("core", pin, path))
+    found["c_core"] = core_capacitance(folder)
+    found["c_damp"] = damping(folder)[1]
+    return found
+
+
+def spreads(r_main, samples, trim_samples=()):
+    """Normal fits to the samples, for model.project_yield.
+
+    R and R_k share one rhigh, so gm2 is drawn as k over the nominal R rather than apart from R.
+    """
+    found = {"gm2": model.fit_normal([sample["gm2"] * sample["r_main"] / r_main for sample in samples])}
+    for name in ("c_core", "c_damp"):
+        found[name] = model.fit_normal([sample[name] for sample in samples])
+    if trim_samples:
+        for name in ("offset_mid", "comparator_offset", "i_x", "dnl_mid_lsb"):
+            found[name] = model.fit_normal([sample[name] for sample in trim_samples])
+    return found
+
+
+def yield_figures(parameters, trim, samples, count=YIELD_DRAWS):
+    """Share of draws with Ceq inside the specification's window, and k's sigma, both in percent."""
+    drawn = spreads(parameters.r_main, samples)
+    found = model.project_yield(parameters, drawn, dict(trim, release_s=RELEASE_S), count=count, seed=YIELD_SEED)
+    mean, sigma = drawn["gm2"]
+    return {"yield_pct": 100 * found["ceq_yield"], "k_sigma_pct": 100 * sigma / mean}
+
+
 def main():
     try:
         folder = measure.run_folder()
         parameters, trim = build(folder)
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         (folder / "model.json").write_text(json.dumps({"parameters": dataclasses.asdict(parameters), "trim": trim}, indent=1))
         run(folder, "ac", ac_deck())
         ceq_transistors = ac.from_folder(folder)["ceq_pf"]
-        for name, value in figures(parameters, trim, ceq_transistors).items():
+        found = figures(parameters, trim, ceq_transistors)
+
+        # a run that is itself a mismatch sample has no nominal to project from
+        if is_sample(header):
+            print("model: this run is a mismatch sample, so it makes no yield projection")
+        else:
+            samples = [sample_figures(folder / "mismatch" / f"sample_{seed}", header, seed)
+                       for seed in range(1, YIELD_SAMPLES + 1)]
+            found.update(yield_figures(parameters, trim, samples))
+        for name, value in found.items():
             measure.report(name, value)
-    except (BenchError, measure.MeasureError, model.ModelError) as error:
+    except (BenchError, measure.MeasureError, model.ModelError, OSError) as error:
         sys.exit(f"model: {error}")
 
 
-def project(nominal_folder, sample_folders, count=10000):
+def project(nominal_folder, sample_folders, count=YIELD_DRAWS):
     """Yield from the nominal run's parameters and normal fits to the mismatch samples' figures."""
     def load(folder):
         path = Path(folder) / "model.json"
@@ -475,26 +574,24 @@ def project(nominal_folder, sample_folders, count=10000):
 
     nominal = load(nominal_folder)
     samples = [load(folder) for folder in sample_folders]
-    # R and R_k share one rhigh, so gm2 is drawn as k over the nominal R rather than apart from R
-    r_main = nominal["parameters"]["r_main"]
-    spreads = {"gm2": model.fit_normal([sample["parameters"]["gm2"] * sample["parameters"]["r_main"] / r_main
-                                        for sample in samples])}
-    for name in ("c_core", "c_damp"):
-        spreads[name] = model.fit_normal([sample["parameters"][name] for sample in samples])
-    for name in ("offset_mid", "comparator_offset", "i_x", "dnl_mid_lsb"):
-        spreads[name] = model.fit_normal([sample["trim"][name] for sample in samples])
-    trim = dict(nominal["trim"], release_s=RELEASE_S)
-    return spreads, model.project_yield(model.Parameters(**nominal["parameters"]), spreads, trim, count=count)
+    try:
+        drawn = spreads(nominal["parameters"]["r_main"], [sample["parameters"] for sample in samples],
+                        [sample["trim"] for sample in samples])
+        trim = dict(nominal["trim"], release_s=RELEASE_S)
+        parameters = model.Parameters(**nominal["parameters"])
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"model.json lacks a figure: {error}") from None
+    return drawn, model.project_yield(parameters, drawn, trim, count=count, seed=YIELD_SEED)
 
 
 def main_project(arguments):
     if len(arguments) < 4:
         sys.exit("usage: python3 -m cedcap.model_bench project NOMINAL_FOLDER SAMPLE_FOLDER... (at least three samples)")
     try:
-        spreads, found = project(arguments[0], arguments[1:])
+        drawn, found = project(arguments[0], arguments[1:])
     except (BenchError, model.ModelError) as error:
         sys.exit(f"model projection: {error}")
-    for name, (mean, sigma) in spreads.items():
+    for name, (mean, sigma) in drawn.items():
         print(f"{name}: mean {mean:.6g}, sigma {sigma:.4g}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

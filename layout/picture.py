@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH = 1600
+WIDTH = 800
 
 
 def picture(gds, png):

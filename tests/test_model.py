@@ -257,3 +257,68 @@ def test_projection_of_a_garbled_run_fails(tmp_path, cases):
     (tmp_path / "model.json").write_text((cases / "garbled_model.json").read_text())
     with pytest.raises(model_bench.BenchError, match="model.json"):
         model_bench.project(tmp_path, [tmp_path] * 3)
+
+
+# yield projection inside the model bench
+
+def test_sample_header_draws_mismatch_with_its_own_seed(cases):
+    found = model_bench.sample_header((cases / "model_header_slow.spice").read_text(), 17).splitlines()
+    assert found[1].endswith("cornerMOSlv.lib mos_ss_mismatch")
+    assert found[3].endswith("cornerRES.lib res_wcs_mismatch")
+    assert found[4].endswith("cornerCAP.lib cap_wcs_mismatch")
+    assert found[6].endswith("cornerDIO.lib dio_ss")
+    assert found[8] == ".option seed=17 reltol=1e-4 method=gear"
+    assert found[9:] == [".temp -40", ".param vdd=1.08"]
+    assert not model_bench.is_sample((cases / "model_header_slow.spice").read_text())
+    assert model_bench.is_sample("\n".join(found))
+
+
+def test_a_sample_header_is_not_drawn_again(cases):
+    sample = model_bench.sample_header((cases / "model_header_slow.spice").read_text(), 3)
+    with pytest.raises(model_bench.BenchError, match="already draws mismatch"):
+        model_bench.sample_header(sample, 4)
+
+
+def test_a_header_without_mos_corner_fails():
+    with pytest.raises(model_bench.BenchError, match="no MOS corner"):
+        model_bench.sample_header(".option seed=1\n.temp 27\n.param vdd=1.2\n", 2)
+
+
+def test_a_header_without_seed_gets_one():
+    found = model_bench.sample_header(".lib models.lib mos_tt\n.temp 27\n", 5)
+    assert found.splitlines() == [".lib models.lib mos_tt_mismatch", ".temp 27", ".option seed=5"]
+
+
+def k_samples(gm2s, r_main=200e3):
+    return [{"gm2": gm2, "r_main": r_main, "c_core": 5e-12, "c_damp": 20e-12} for gm2 in gm2s]
+
+
+def test_yield_of_a_known_spread():
+    # 1 uS of gm2 is 1 pF here; a 35 uS sigma puts 575 pF 2 sigma above and 425 pF 2.286 sigma below,
+    # so 2.28% + 1.11% of the draws fall outside
+    found = model_bench.yield_figures(parameters(), TRIM, k_samples([445e-6, 480e-6, 515e-6]))
+    assert found["k_sigma_pct"] == pytest.approx(100 * 35 / 480)
+    assert found["yield_pct"] == pytest.approx(100 * (normal_below(69.997 / 35) - normal_below(-80.003 / 35)), abs=0.6)
+
+
+def test_k_is_drawn_over_the_nominal_r():
+    # gm2 and R move against each other, so k and the capacitance stay put
+    samples = [{"gm2": 480e-6 * 200e3 / r_main, "r_main": r_main, "c_core": 5e-12, "c_damp": 20e-12}
+               for r_main in (190e3, 200e3, 210e3)]
+    found = model_bench.yield_figures(parameters(), TRIM, samples)
+    assert found["k_sigma_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["yield_pct"] == 100.0
+
+
+def test_core_spread_alone_moves_the_yield():
+    samples = [{"gm2": 480e-6, "r_main": 200e3, "c_core": c_core, "c_damp": 20e-12}
+               for c_core in (4.3e-12, 5.0e-12, 5.7e-12)]
+    # 0.7 pF of C is 67.9 pF of Ceq, so the limits lie 1.03 and 1.18 sigma away
+    found = model_bench.yield_figures(parameters(), TRIM, samples)
+    assert found["yield_pct"] == pytest.approx(100 * (normal_below(69.997 / 67.9) - normal_below(-80.003 / 67.9)), abs=1.5)
+
+
+def test_yield_with_too_few_samples_fails():
+    with pytest.raises(model.ModelError, match="too few"):
+        model_bench.yield_figures(parameters(), TRIM, k_samples([470e-6, 490e-6]))
+
