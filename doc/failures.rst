@@ -64,7 +64,7 @@ gm read about 1 % low
    tt on the extracted OTA2 (signoff sim ota2 --corner tt). The model bench found the gap. The
    bench now divides by v(O1) - v(X).
 
-Capacitance over mismatch at slow (open)
+Capacitance over mismatch at slow, first attempts
    At slow the nominal Ceq is 570.8 pF, 4.2 pF under the limit, and the model's projection puts
    66.5% of parts inside 425 to 575 pF. The ota2 bench over the 30 slow samples on the schematic
    gives k a 2.20% sigma. With mismatch left on one group at a time (mm_ok=0 on the rest) the NMOS
@@ -86,6 +86,77 @@ Capacitance over mismatch at slow (open)
    saturated at 0.2 V with the same current, and then a new OTA2 layout. The figures are from the
    ota2 bench on the schematic (`signoff sim` at each corner, and with `--samples 30` at slow), run
    again outside the project on edited copies of its netlist, which are not committed.
+
+Followers' sinks at the saturation edge at slow
+   The two sinks under the followers saw FA and FB, 0.2 V above VSS at slow. Both followers now
+   share one sink, 140u/4u, at R_k's centre tap MID: the difference current flows in R_k alone and
+   the sink carries only the common mode. k against its tt value went from +3.9%, -3.6% and -5.5%
+   at slow, fast and fast with 1.08 V to +0.68%, -1.75% and -2.72% (ota2 bench, extracted OTA2,
+   with R then 32 units). MID still sits low at slow, and the sink keeps -28 mV of headroom there,
+   but its conductance no longer reaches k.
+
+Bias currents 25% off after the layout's fingers
+   The schematic had one finger where the layout drew two to eight, so the extracted devices had
+   other diffusion areas and narrow-width effects, and bias currents moved by about 25% between
+   the schematic and the extracted OTA2. LVS compares total widths and does not see it. The
+   schematic now gives every device the layout's finger count.
+
+Output mirror ratio and its cascode diode
+   The 1u/12u diode set CASN so high that the mirror's input cascode ran in triode (-330 mV of
+   headroom at fast). A 1u/3u diode moves the cascode to -181 mV and the mirror to -120 mV at
+   fast: their sum is bound by the mirror's VGS, so the input cascode and the mirror cannot both
+   keep 100 mV over VDSAT where the threshold is low. The shorter diode is kept, because it
+   brings the output copy ratio back (k 94.4 against 91.9 at tt on the schematic) and narrows k's
+   corner spread (below).
+
+k at fast with 1.08 V
+   k loses 2.6% there, most of it A_vf (0.950 against 0.972 at tt): the follower's load, cascode
+   and follower share VDD - FA, and their three margins add up to -65 mV at this supply. Attempts
+   on the schematic (ota2 and loop benches with ``--schematic`` on edited copies of the netlist,
+   not committed), each against its own tt value, slow / fast / fast with 1.08 V:
+
+   1. Loads 80u/4u and follower cascodes 40u/2u: +0.84 / -1.18 / -1.64%, OTA2 76 MHz at fast.
+   2. As 1 with the 1u/3u CASN diode: -0.73 / -0.99 / -1.56%; OTA1's loop at fast 53.0 deg
+      against 56.75 deg for the design as it stood.
+   3. Loads 60u/3u, follower cascodes 40u/2u, CASN 1u/3u: -0.69 / -1.13 / -1.73%, 54.0 deg.
+   4. CASN 1u/3u alone: -0.91 / -1.40 / -2.59%, OTA2's bandwidth unchanged (86 MHz at fast).
+
+   A bootstrap diode of 1u/2u or 1u/8u, or follower cascodes of 80u/2u, each lowered k at fast
+   with 1.08 V. Attempt 4 is adopted; the others buy a point of k with the loop's margin, which
+   stays at 55 deg or more only with OTA2's bandwidth as it is. k's spread stays open in
+   signoff/pending.
+
+Headroom of the devices that set k
+   The headroom bench reads VDS - VDSAT of every device in k's path with 40 mV across R in
+   either sign. On the extracted OTA2 the smallest is -92 mV at tt, -64 mV at slow (the output
+   mirror; the sink has -28 mV),
+   -181 mV at fast and -179 mV at fast with 1.08 V (the mirror's input cascode). Three attempts:
+   the shared sink at MID (above: 106 mV at tt, 244 mV at fast, -28 mV at slow), the
+   1u/3u CASN diode (above), and the loads and cascodes of attempt 3 above (-187 mV at fast on the
+   schematic). The bootstrapped follower itself runs 26 to 35 mV under saturation at every
+   corner: its VDS is a diode drop less its cascode's VGS, which is what holds A_vf near 1.
+   The two rows stay open in signoff/pending.
+
+k's mismatch
+   With mismatch on one group at a time (mm_ok=0 on the rest, 30 slow samples of the ota2 bench
+   on the schematic) k's sigma comes from the PMOS shunts and copies (1.62%), the output mirror
+   and its cascodes (1.38%), R and R_k (0.58%) and the PMOS cascodes (0.09%). The kit draws a
+   2 nm spread of L for each device whatever its area, 0.5% of current on the 0.4 um copies.
+   Shunts and copies of 18u/0.6u give 1.52% and OTA2 51 MHz at fast; with the mirror at 16u/3u
+   as well, 1.21% and 33 MHz; the mirror alone at 16u/3u, 42 MHz (against 86 MHz). None is
+   adopted: OTA1's loop has 56.7 deg at fast with OTA2 as it is. The sigma stays open in
+   signoff/pending, and Ceq is centred on it instead (below).
+
+Capacitance centred on its spread, not on its margins
+   With equal margins of 18.7 pF at slow and at fast with 1.08 V, the model's projection gave
+   96.65% at slow and 100% at fast with 1.08 V, because k's sigma is larger at slow (1.83%
+   against 1.23%, model bench with R at 32 units and the 1u/12u CASN diode). Ceq is now placed so that both margins are about three of their own sigmas
+   (ac bench over 30 samples: sigma 7.9 pF at slow, 4.55 pF at fast with 1.08 V; margins of 31.7
+   and 15.7 pF, 4.0 and 3.4 sigma): R from 32 to 30 units and C_d from 4 x 9.4 pF to
+   4 x 12.9 pF. C_d at 4 x 7.9 pF with R at 32 units and the 1u/12u diode centred it as well, but OTA1's loop at
+   fast fell from 55.1 to 53.7 deg, while the larger C_d gives 56.7 deg. C_d's MIM grows from
+   about 0.025 to 0.034 mm2. The figures of the design are in the
+   datasheet from the CI run.
 
 OTA1
 ----
@@ -270,4 +341,6 @@ Magic reported success after a script error
 gm row without a value on the extracted netlist
    benches/ota2.sp read the follower devices by name for its headroom figure, and extracted
    devices are renumbered, so the run of signoff/ota2.toml stopped. The headroom loop moved to
-   benches/ota2_headroom.sp, which `make crossings` runs on the schematic.
+   benches/ota2_headroom.sp, which `make crossings` then ran on the schematic. It is now the
+   circuit of the headroom command bench, which finds each device by its nets in the netlist it
+   simulates, extracted or schematic.

@@ -9,7 +9,7 @@ set devices {
     MBIAS        n IB    IB    VSS   VSS   20   4    2
     MBIASP       n BIASP IB    VSS   VSS   10   4    1
     MCASPSINK    n CASP  IB    VSS   VSS   5    4    1
-    MCASN        n CASN  CASN  VSS   VSS   1    12   1
+    MCASN        n CASN  CASN  VSS   VSS   1    3    1
     MSINK        n MID   IB    VSS   VSS   140  4    14
     MCASCIN      n NIN   CASN  NS    VSS   8    0.5  4
     MMIRRORIN    n NS    NIN   VSS   VSS   8    1.5  4
@@ -36,7 +36,7 @@ set devices {
     MSHUNTCASCB  p FB    CASP  SB    VDD   8    0.3  4
     MCASCA       p OUT   CASP  PA    VDD   8    0.3  4
     MCASCB       p NIN   CASP  PB    VDD   8    0.3  4
-    RMAIN        r O1    -     X     VSS   1    4.26 32
+    RMAIN        r O1    -     X     VSS   1    4.26 30
     RKA          r FA    -     MID   VSS   1    4.26 6
     RKB          r FB    -     MID   VSS   1    4.26 6
     CMID         c MID   -     VSS   VSS   57.7 57.7 1
@@ -55,7 +55,7 @@ set rows {
 }
 
 # resistor array dummies at each end, and the ports in the schematic's order
-set dummies 2
+set dummies 3
 set ports {VDD VSS IB O1 X OUT}
 
 # rule values used below (um)

@@ -17,8 +17,8 @@ T {port damping, resistive above about 3.5 MHz, so OTA1's loop} 1200 -200 0 0 0.
 T {through OTA2 and the port keeps its margin however the port is driven} 1200 -180 0 0 0.25 0.25 {}
 T {R_d, 1.75 kohm, gm2 R_d about 0.8 at every corner} 1330 -60 0 0 0.25 0.25 {}
 T {RDAMP 4u/5u} 1330 -40 0 0 0.25 0.25 {}
-T {C_d, 4 x 9.4 pF, also centres Ceq between the fast and slow crossings} 1890 150 0 0 0.25 0.25 {}
-T {CDAMP1 to CDAMP4 79u x 79u} 1890 170 0 0 0.25 0.25 {}
+T {C_d, 4 x 12.9 pF, centres Ceq between the fast and slow crossings and damps OTA1 loop} 1890 150 0 0 0.25 0.25 {}
+T {CDAMP1 to CDAMP4 92.5u x 92.5u} 1890 170 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 1200 -100 0 1 {name=p0 lab=PORT}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=CT}
 C {devices/iopin.sym} 0 100 0 1 {name=p2 lab=X}
@@ -53,10 +53,10 @@ C {devices/lab_wire.sym} 1350 100 0 0 {name=l0 sig_type=std_logic lab=DAMP}
 N 1400 100 1550 100 {lab=DAMP}
 N 1550 100 1700 100 {lab=DAMP}
 N 1700 100 1850 100 {lab=DAMP}
-C {sg13g2_pr/cap_cmim.sym} 1400 170 0 0 {name=CDAMP1 model=cap_cmim spiceprefix=X w=79u l=79u m=1}
-C {sg13g2_pr/cap_cmim.sym} 1550 170 0 0 {name=CDAMP2 model=cap_cmim spiceprefix=X w=79u l=79u m=1}
-C {sg13g2_pr/cap_cmim.sym} 1700 170 0 0 {name=CDAMP3 model=cap_cmim spiceprefix=X w=79u l=79u m=1}
-C {sg13g2_pr/cap_cmim.sym} 1850 170 0 0 {name=CDAMP4 model=cap_cmim spiceprefix=X w=79u l=79u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1400 170 0 0 {name=CDAMP1 model=cap_cmim spiceprefix=X w=92.5u l=92.5u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1550 170 0 0 {name=CDAMP2 model=cap_cmim spiceprefix=X w=92.5u l=92.5u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1700 170 0 0 {name=CDAMP3 model=cap_cmim spiceprefix=X w=92.5u l=92.5u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1850 170 0 0 {name=CDAMP4 model=cap_cmim spiceprefix=X w=92.5u l=92.5u m=1}
 N 1400 100 1400 140 {lab=DAMP}
 N 1550 100 1550 140 {lab=DAMP}
 N 1700 100 1700 140 {lab=DAMP}

@@ -13,9 +13,9 @@ T {PMOS reference, 5 uA} 445 -488 0 0 0.25 0.25 {}
 T {MDIODEP 10u/2u x2, weak inversion for headroom} 445 -470 0 0 0.25 0.25 {}
 T {2.5 uA for CASN} 805 -488 0 0 0.25 0.25 {}
 T {MCASNSOURCE 5u/2u} 805 -470 0 0 0.25 0.25 {}
-T {narrow and long, about} 805 -48 0 0 0.25 0.25 {}
-T {0.2 V across the mirror} 805 -30 0 0 0.25 0.25 {}
-T {MCASN 1u/12u} 805 -12 0 0 0.25 0.25 {}
+T {narrow, so CASN leaves} 805 -48 0 0 0.25 0.25 {}
+T {the input cascode its VDS} 805 -30 0 0 0.25 0.25 {}
+T {MCASN 1u/3u} 805 -12 0 0 0.25 0.25 {}
 T {narrow and long, about} 1165 -488 0 0 0.25 0.25 {}
 T {0.3 V across the copies} 1165 -470 0 0 0.25 0.25 {}
 T {MCASP 2u/6u} 1165 -452 0 0 0.25 0.25 {}
@@ -47,8 +47,8 @@ T {cascodes, equal VDS across the mirror} 5120 -228 0 0 0.25 0.25 {}
 T {MCASCOUT, MCASCIN 8u/0.5u x4} 5120 -210 0 0 0.25 0.25 {}
 T {high-swing mirror, sinks the X copy from OUT} 5120 -128 0 0 0.25 0.25 {}
 T {MMIRROROUT, MMIRRORIN 8u/1.5u x4, 12 um2 each for k mismatch} 5120 -110 0 0 0.25 0.25 {}
-T {R, 32 units in series from O1 to X} -120 920 0 0 0.4 0.4 {}
-T {RMAIN1-32 1u/4.26u, 6.45 kohm each; 32 units centre Ceq in its window} -120 970 0 0 0.25 0.25 {}
+T {R, 30 units in series from O1 to X} -120 920 0 0 0.4 0.4 {}
+T {RMAIN1-30 1u/4.26u, 6.45 kohm each; with C_d they centre Ceq in its window} -120 970 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -560 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -200 120 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} -160 -120 0 0 {name=p2 lab=IB}
@@ -107,7 +107,7 @@ N 740 -80 740 -50 {lab=CASN}
 N 700 -20 700 -80 {lab=CASN}
 N 700 -80 740 -80 {lab=CASN}
 C {devices/lab_wire.sym} 740 -250 0 0 {name=l3 sig_type=std_logic lab=CASN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -20 0 0 {name=MCASN model=sg13_lv_nmos spiceprefix=X w=1u l=12u m=1 ng=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -20 0 0 {name=MCASN model=sg13_lv_nmos spiceprefix=X w=1u l=3u m=1 ng=1}
 N 740 -20 740 10 {lab=VSS}
 N 740 10 740 120 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -460 0 0 {name=MCASP model=sg13_lv_pmos spiceprefix=X w=2u l=6u m=1 ng=1}
@@ -354,13 +354,7 @@ C {sg13g2_pr/rhigh.sym} 4200 480 2 1 {name=RMAIN29 model=rhigh spiceprefix=X w=1
 N 4200 430 4200 450 {lab=R29}
 C {devices/lab_wire.sym} 4200 440 0 0 {name=l74 sig_type=std_logic lab=R29}
 C {sg13g2_pr/rhigh.sym} 4200 400 2 1 {name=RMAIN30 model=rhigh spiceprefix=X w=1u l=4.26u body=VSS m=1 b=0}
-N 4200 350 4200 370 {lab=R30}
-C {devices/lab_wire.sym} 4200 360 0 0 {name=l75 sig_type=std_logic lab=R30}
-C {sg13g2_pr/rhigh.sym} 4200 320 2 1 {name=RMAIN31 model=rhigh spiceprefix=X w=1u l=4.26u body=VSS m=1 b=0}
-N 4200 290 4200 270 {lab=R31}
-C {devices/lab_wire.sym} 4200 280 0 0 {name=l79 sig_type=std_logic lab=R31}
-C {sg13g2_pr/rhigh.sym} 4200 240 2 1 {name=RMAIN32 model=rhigh spiceprefix=X w=1u l=4.26u body=VSS m=1 b=0}
-N 4200 210 4200 170 {lab=X}
+N 4200 370 4200 170 {lab=X}
 N 4080 170 4200 170 {lab=X}
 N 1100 120 2780 120 {lab=VSS}
 N 2780 120 3000 120 {lab=VSS}
