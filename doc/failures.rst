@@ -149,14 +149,14 @@ k's mismatch
 
 Capacitance centred on its spread, not on its margins
    With equal margins of 18.7 pF at slow and at fast with 1.08 V, the model's projection gave
-   96.65% at slow and 100% at fast with 1.08 V, because k's sigma is larger at slow (1.83%
-   against 1.23%, model bench with R at 32 units and the 1u/12u CASN diode). Ceq is now placed so that both margins are about three of their own sigmas
-   (ac bench over 30 samples: sigma 7.9 pF at slow, 4.55 pF at fast with 1.08 V; margins of 31.7
-   and 15.7 pF, 4.0 and 3.4 sigma): R from 32 to 30 units and C_d from 4 x 9.4 pF to
-   4 x 12.9 pF. C_d at 4 x 7.9 pF with R at 32 units and the 1u/12u diode centred it as well, but OTA1's loop at
-   fast fell from 55.1 to 53.7 deg, while the larger C_d gives 56.7 deg. C_d's MIM grows from
-   about 0.025 to 0.034 mm2. The figures of the design are in the
-   datasheet from the CI run.
+   96.65% at slow and 100% at fast with 1.08 V, because k's sigma is larger at slow (1.83% against
+   1.23%, model bench with R at 32 units and the 1u/12u CASN diode). Ceq is now placed so that both
+   margins hold 4.0 and 3.4 of their own sigmas (ac bench over 30 samples: sigma 7.9 pF at slow,
+   4.55 pF at fast with 1.08 V; margins of 31.7 and 15.7 pF): R from 32 to 30 units and C_d from 4
+   x 9.4 pF to 4 x 12.9 pF. C_d at 4 x 7.9 pF with R at 32 units and the 1u/12u diode centred it as
+   well, but OTA1's loop at fast fell from 55.1 to 53.7 deg, while the larger C_d gives 56.7 deg.
+   C_d's MIM grows from about 0.025 to 0.034 mm2. The figures of the design are in the datasheet
+   from the CI run.
 
 OTA1
 ----
