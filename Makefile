@@ -98,5 +98,5 @@ model-yield: all layout
 	@mkdir -p build/model_yield
 	cp signoff/cedcap.toml build/model_yield/cedcap.toml
 	printf '\n[[spec]]\nname = "model_samples"\nfigure = "model.error_pct"\nmax = 3\nsamples = 30\ncorners = ["slow"]\nreason = "draws the model bench mismatch samples for the projection"\nstretch = true\n' >> build/model_yield/cedcap.toml
-	signoff sim build/model_yield/cedcap.toml model --corner slow --samples 30 --out build/model_yield/runs -j 4
+	signoff sim build/model_yield/cedcap.toml model --corner slow --samples 30 --out build/model_yield/runs -j 8
 	python3 -m cedcap.model_bench project build/model_yield/runs/spec/model/slow build/model_yield/runs/spec/model/slow_sample_*
