@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had only the specification 
 again later from the plan and specification alone. This table keeps each finding, what was done
 about it and the run that covers it. Figures are at the corners of the specification, from the
 runs named (``sim BENCH`` is ``signoff sim signoff/cedcap.toml BENCH``, and "CI" the CI run on a
-clean clone of c8afa71 that the README names). Runs since OTA2 was drawn simulate its extracted
+clean clone that the README names). Runs since OTA2 was drawn simulate its extracted
 netlist and the other blocks' schematics. Earlier runs were on the schematic alone.
 
 First review
@@ -32,10 +32,11 @@ First review
      - p-type followers at VMID have no headroom at slow.
      - high
      - n-type long-channel followers with their body on their source.
-     - ota2_headroom bench on the schematic (``make crossings``, which runs it with
-       ``--schematic`` because extracted devices are renumbered): 28 mV at slow with 40 mV on O1.
-       At fast the X-side shunt cuts off with 40 mV of input, against about 9 mV in use. The
-       figures at every crossing are in doc/crossings.rst.
+     - headroom bench (CI, extracted OTA2), with 40 mV across R in either sign: the followers
+       run 26 to 35 mV under saturation by design (a bootstrapped cascode holds their VDS), and
+       the smallest margin of any device in k's path is -92 mV at tt, -64 mV at slow and
+       -181 mV at fast, so the rows stay open in signoff/pending (finding 13). The figures at
+       every crossing are in doc/crossings.rst.
    * - 3
      - A reset of C_sense from a rail moves the shared VMID, which leaks through R into OUT
        multiplied by k.
@@ -43,8 +44,9 @@ First review
      - R shorted by S_R in calibration, separate VRST buffer, REF on a matched 2 pF capacitor
        reset and released with OUT.
      - vmid bench, DAC at full scale so SENSE runs to each rail before each reset: VMID moves by
-       at most 5 mV, X by at most 0.12 mV at release, VRST does not overshoot. VRST sits 31 to
-       49 mV off VMID at release while the full-scale DAC current flows into it, common to both
+       at most 5 mV, X by at most 0.13 mV at release, and VRST overshoots by 4.0 to 9.7% at the
+       corners (CI) and 1.2 to 11.0% at the crossings, under the 15% row. VRST sits 29 to 66 mV
+       off VMID at release while the full-scale DAC current flows into it, common to both
        comparator inputs.
    * - 4
      - A port pushed to a rail during calibration leaks through the open S_core into X.
@@ -129,11 +131,12 @@ Loop figures are from the loop bench with OTA2 extracted and the other blocks on
      - OTA2, the port and the core form a loop that never passes through O1, so a probe at O1
        alone can read a good margin while that loop is short of it.
      - high
-     - R_d of 1.75 kohm (rhigh) and C_d of 30.8 pF (four cap_cmim units) from PORT to VSS. The
+     - R_d of 1.75 kohm (rhigh) and C_d, first 30.8 pF and now 51.4 pF (four cap_cmim units,
+       finding 13), from PORT to VSS. The
        loop bench breaks the loop at O1 and again between OTA2's output and OUT, and its margin
        is the lowest over both probes, seven port cases and every unity crossing.
-     - loop bench, worst case over both probes: 63.2 deg at tt, 65.6 deg at slow, 55.1 deg at
-       fast, each with a current-driven port and 2 pF. At the crossings it is 53.6 deg or more
+     - loop bench in CI, worst case over both probes: 61.6 deg at tt, 60.2 deg at slow, 56.7 deg
+       at fast, each with a current-driven port and 2 pF. At the crossings it is 52.2 deg or more
        (doc/crossings.rst).
    * - 10
      - DC current drawn from X reaches the port as k I_X after the trim, which never sees it.
@@ -174,3 +177,35 @@ Each was simulated on the schematic with the loop bench's seven cases and the wo
 
 The damping network was then added. It makes the port resistive above a few MHz, so neither a
 current drive nor 2 pF leaves OTA2's path a high-Q pole near OTA1's crossover.
+
+Fourth review: after sign-off
+-----------------------------
+
+Figures are from the CI run that the README names, OTA2 extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 13
+     - Ceq's corners used nearly the whole window (570.7 pF at slow, 427.4 pF at fast with
+       1.08 V); k moved +3.9% and -5.5% over the corners and its mismatch sigma was 2.2%, so the
+       model projected 66.5% of parts inside the window at slow.
+     - high
+     - Both followers share one sink at R_k's centre tap, so the sink's conductance no longer
+       reaches k; the mirror's cascode diode is 1u/3u; R is 30 units and R_k 24; C_d is
+       51.4 pF, and Ceq is centred on its spread, not on its margins. OTA2 is redrawn in
+       14,407 um2. Still open (signoff/pending): the 100 mV headroom of every device in k's path,
+       k within 1.5% at fast with 1.08 V (-2.6%), and k's sigma of 1.0% (1.93% at slow); the
+       attempts are in doc/failures.rst.
+     - ac rows ceq_mismatch_slow and ceq_mismatch_fast_low_supply, 30 samples each: 528.1 to
+       554.6 pF at slow and 430.9 to 448.3 pF at fast with 1.08 V, all inside 425 to 575 pF.
+       model rows model_yield and model_yield_fast_low_supply: yield_pct 99.84% at slow, 100% at
+       fast, 99.96% at fast with 1.08 V (limit 99.7%). headroom rows ota2_headroom and
+       ota2_headroom_fast_low_supply: -92 mV at tt, -64 mV at slow, -181 mV at fast, -179 mV at
+       fast with 1.08 V (limit 100 mV, open). loop: 56.7 deg or more at the corners.

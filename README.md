@@ -11,7 +11,7 @@ current.
 
 ```
  PORT ─┬─[S_core: T-switch, middle to VMID when open]── CT ══ C 5p ══ X ─────┐
-       ├─ R_d 1.75k ── C_d 30.8p ── VSS (port damping)                    │
+       ├─ R_d 1.75k ── C_d 51.4p ── VSS (port damping)                    │
        │                                  [S_short] CT to X              │
        │                                                  ┌── R ─────────┤── O1 ◄ OTA1
        │                                                  │  Cf, S_R ────┤
@@ -39,26 +39,37 @@ current.
 
 The datasheet (doc/datasheet.rst) gives every figure, the plots, the model's yield projection and
 the limits of the design. The main rows from `signoff run signoff/cedcap.toml` inside
-`bash .ci/run` on a clean clone of commit c8afa71 (SIGNOFF PASS for cedcap.toml and ota2.toml) are
+`bash .ci/run` on a clean clone of commit 47c1d3d are
 below. OTA2 is simulated from its extracted layout and the other blocks from their schematics
 with estimated wire loads, at tt (1.2 V, 27 C), slow (ss, res and cap wcs, 1.08 V, -40 C) and fast
 (ff, bcs, 1.32 V, 85 C).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Ceq at 100 kHz, whole circuit after calibration | 425 to 575 pF | 502.3 | 570.7 | 438.0 |
-| Admittance phase, 20 to 200 kHz | 80 to 100 deg | 86.0 to 89.1 | 83.7 to 89.0 | 87.5 to 89.2 |
-| OTA1 loop phase margin, worst port case | at least 50 deg | 63.2 | 65.6 | 55.1 |
-| Port offset after trim, 30 samples | at most 40 nA | | 0.38 to 16.3 | |
+| Ceq at 100 kHz, whole circuit after calibration | 425 to 575 pF | 499.6 | 542.6 | 445.2 |
+| Ceq at 100 kHz, ac bench (fast: also at 1.08 V) | 425 to 575 pF | 500.2 | 543.3 | 445.7, 440.7 |
+| Ceq over 30 mismatch samples (fast at 1.08 V) | 425 to 575 pF | 488.3 to 510.0 | 528.1 to 554.6 | 430.9 to 448.3 |
+| Projected Ceq yield, 10,000 draws (model; fast also at 1.08 V) | at least 99.7% (project) | 100 | 99.84 | 100, 99.96 |
+| k = 2 A_vf R / R_k, ota2 bench (fast: also at 1.08 V, model bench) | within 1.5% of tt (project) | 88.47 | 87.67 | 87.23, 86.18 |
+| Admittance phase, 20 to 200 kHz | 80 to 100 deg | 85.7 to 89.0 | 83.3 to 88.9 | 87.3 to 89.1 |
+| OTA1 loop phase margin, worst port case | at least 50 deg | 61.6 | 60.2 | 56.7 |
+| Headroom of OTA2's devices in k's path | at least 100 mV (project, open) | -92 | -64 | -181 |
+| Port offset after trim, 30 samples | at most 40 nA | | 0.77 to 16.5 | |
 | Calibration time | at most 400 cycles | 330 | 330 | 330 |
-| Supply current | at most 300 uA at tt | 248 | 217 | 273 |
-| Model Ceq against the transistors (model) | within 3% | -0.14% | -0.09% | -0.21% |
+| Supply current | at most 300 uA at tt | 241 | 204 | 268 |
+| Model Ceq against the transistors (model) | within 3% | +0.05% | +0.21% | -0.09% |
 | Logic bench failures, flow slack slow and fast, route violations | 0, at least 0, 0 | 0, 0.41 ns, 0.14 ns, 0 | | |
 
-The OTA2 layout has zero DRC errors in the kit's deck, an LVS match of 71 devices and 34,111 um2,
-and its gm is 463.7 uS at tt on the extracted netlist. R is 31 units and R_k six units of the same
-rhigh unit (w 1 um, l 4.26 um) in one common-centroid row with dummies. The crossings of the
-specification's ranges are in doc/crossings.rst, and what is still open is in signoff/pending.
+That run ended SIGNOFF PASS for ota2.toml and SIGNOFF OPEN for cedcap.toml: every row passed
+except the two headroom rows, which are on signoff/pending with their figures. The clone lay
+outside the project's folder, so signoff found no ../shared/lock and left its lock check N/A;
+`signoff lock` in the working copy compared both locked files and passed.
+
+The OTA2 layout has zero DRC errors in the kit's deck, an LVS match of 85 devices and 14,407 um2
+(115.5 by 124.7 um), and its gm is 456.7 uS at tt on the extracted netlist. R is 30 units and
+R_k 24 units of the same rhigh unit (w 1 um, l 4.26 um) in one common-centroid row with three
+dummies at each end. The crossings of the specification's ranges are in doc/crossings.rst, and
+what is still open is in signoff/pending.
 
 ## Set-up
 
@@ -84,7 +95,8 @@ SIGNOFF OPEN means that all that failed is on signoff/pending.
 
 ## Run times
 
-Measured on this machine (8 cores) in the CI run named above, one ngspice thread a run. CPU time
+Measured on this machine (8 cores), one ngspice thread a run. The last two rows are from the CI
+run named above; the others were measured in the CI run of c8afa71 and not again since. CPU time
 is the user and system time of `bash .ci/run` and its children, from /usr/bin/time.
 
 | Run | Time |
@@ -94,10 +106,12 @@ is the user and system time of `bash .ci/run` and its children, from /usr/bin/ti
 | model bench, one corner | about 1 minute |
 | OpenROAD flow of the logic | about 70 seconds on 2 cores |
 | signoff/ota2.toml (DRC, LVS, extraction, gm at three corners, the layout fault) | under 1 minute |
-| whole CI (`bash .ci/run`), 8 cores | 12 min 41 s wall, 92 CPU-minutes |
+| spec check of signoff/cedcap.toml, every bench and sample | 1108 s wall |
+| whole CI (`bash .ci/run`), 8 cores | 19 min 25 s wall, 135 CPU-minutes |
 
-The 33 cal runs (three corners and 30 slow samples) are most of it. On a 2-core machine the same
-CPU time would take about 46 minutes. The cal and top benches give the analog part back ngspice's
+The 33 cal runs (three corners and 30 slow samples) are most of it; the 60 ac runs over mismatch
+at slow and at fast with 1.08 V and the model bench's samples at four corners came with the
+capacitance rows. On a 2-core machine the same CPU time would take about 68 minutes. The cal and top benches give the analog part back ngspice's
 usual truncation-error control, and the cal bench runs its clock only around the calibration
 (doc/failures.rst).
 
