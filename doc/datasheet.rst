@@ -192,8 +192,9 @@ of R, 24 of R_k and the 5 pF centre-tap capacitor), from the CI run's signoff/ot
 R_k share one common-centroid row of rhigh units with three dummies at each end, the centre-tap
 capacitor beside it. The output mirror, the shunts with their copies and the two loads each
 share one diffusion in common centroid, their cascodes stand in common-centroid islands, and the
-followers share isolated p-wells in common centroid. The transistor groups have no dummy fingers
-at their ends yet (signoff/pending).
+followers share isolated p-wells in common centroid. Each matched diffusion ends in a dummy
+finger with its gate on the body (18 in all), which the extraction finds with drain and source
+shorted and LVS leaves out.
 
 .. image:: ../layout/ota2.png
 
