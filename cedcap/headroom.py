@@ -111,7 +111,9 @@ def subcircuit(text, cell=CELL):
 def assign(devices, roles=ROLES):
     """(role, device) for every device whose nets fit a row of the role table.
 
-    Extraction does not know drain from source, so the two are matched either way round.
+    Extraction does not know drain from source, so the two are matched either way round, and
+    each device found is given the role's drain and source for its report. Only the magnitudes
+    of its VDS and VDSAT are read, so the orientation does not change its margin.
     """
     assigned = []
     for role, drain, gate, source in roles:
@@ -120,7 +122,8 @@ def assign(devices, roles=ROLES):
                  if device.gate == gate.lower() and {device.drain, device.source} == ends]
         if not found:
             raise HeadroomError(f"no device for {role} (drain {drain}, gate {gate}, source {source})")
-        assigned += [(role, device) for device in found]
+        assigned += [(role, Device(device.name, device.model, drain.lower(), device.gate, source.lower()))
+                     for device in found]
     names = [device.name for _, device in assigned]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:

@@ -50,6 +50,14 @@ def test_every_finger_found_on_the_extracted_netlist(cases):
     assert "x23" not in {device.name for _, device in assigned}
 
 
+def test_swapped_device_reported_with_the_roles_drain_and_source(cases):
+    assigned = headroom.assign(headroom.subcircuit(netlist(cases, "headroom_ota2_extracted.spice")))
+    sink = next(device for role, device in assigned if device.name == "x0")
+    assert (sink.drain, sink.gate, sink.source) == ("mid", "ib", "vss")
+    entry = (0.1, "sink", sink, "plus")
+    assert "sink x0 (drain mid, gate ib, source vss)" in headroom.describe(entry)
+
+
 def test_continuation_line_is_read(cases):
     devices = headroom.subcircuit(netlist(cases, "headroom_ota2_schematic.spice"))
     sink = next(device for device in devices if device.name == "xmsink")
