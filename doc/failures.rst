@@ -344,3 +344,17 @@ gm row without a value on the extracted netlist
    benches/ota2_headroom.sp, which `make crossings` then ran on the schematic. It is now the
    circuit of the headroom command bench, which finds each device by its nets in the netlist it
    simulates, extracted or schematic.
+
+Area over 15,000 um2 after R lost a unit
+   The capacitor on R_k's centre tap is placed from the right end of the resistor row, and a
+   transistor row goes beside it only if it fits left of it. With R at 30 units instead of 31
+   the row was 1.9 um shorter, one transistor row no longer fitted beside the capacitor and went above it,
+   and the bounding box grew from 14,250 to 15,972 um2 (signoff/ota2.toml). Three dummy units at
+   each end of the resistor row instead of two bring it back to 14,407 um2 and shield the end
+   units better.
+
+Headroom report naming the wrong drain
+   Extraction does not know drain from source, so the headroom bench printed some extracted
+   devices with the nets swapped ("sink x5 (drain vss, ..., source mid)"). The margin was right,
+   as only magnitudes are read. Each device found is now reported with its role's drain and
+   source, and a test reads the swapped sink of a recorded extracted netlist.
