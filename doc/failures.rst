@@ -98,13 +98,14 @@ Followers' sinks at the saturation edge at slow
 Bias currents 25% off after the layout's fingers
    The schematic had one finger where the layout drew two to eight, so the extracted devices had
    other diffusion areas and narrow-width effects, and bias currents moved by about 25% between
-   the schematic and the extracted OTA2. LVS compares total widths and does not see it. The
+   the schematic and the extracted OTA2 (ota2 bench at tt on each, working runs whose logs were
+   not kept). LVS compares total widths and does not see it. The
    schematic now gives every device the layout's finger count.
 
 Output mirror ratio and its cascode diode
    The 1u/12u diode set CASN so high that the mirror's input cascode ran in triode (-330 mV of
-   headroom at fast). A 1u/3u diode moves the cascode to -181 mV and the mirror to -120 mV at
-   fast: their sum is bound by the mirror's VGS, so the input cascode and the mirror cannot both
+   headroom at fast, headroom bench on the extracted OTA2). A 1u/3u diode moves the cascode to
+   -181 mV and the mirror to -117 mV at fast (the same bench on the schematic): their sum is bound by the mirror's VGS, so the input cascode and the mirror cannot both
    keep 100 mV over VDSAT where the threshold is low. The shorter diode is kept, because it
    brings the output copy ratio back (k 94.4 against 91.9 at tt on the schematic) and narrows k's
    corner spread (below).
