@@ -16,7 +16,7 @@ Vport src 0 DC {vdd/2} AC 1
 Rsource src psense 10k
 Vsense psense port 0
 
-xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp cedcap_analog
+xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp rst done cedcap_analog
 
 .control
 op

@@ -16,8 +16,8 @@ Ribias vbench ibias 10Meg
 * clock input buffer, 0.13 uA at tt.
 Vclk clksrc 0 PULSE(0 {vdd} 12.05u 1n 1n 49n 100n 347)
 Rclk clksrc clk 100
-* The vmid block's divider filter pulls the port current for about 11 us after the ramp at
-* slow, so RST is held until the offset before trim has settled.
+* The quiet reference for X charges through its bypass after the ramp and pulls the port current
+* for about 10 us at slow, so RST is held until the offset before trim has settled.
 Vrst rstsrc 0 PWL(0 0 1u {vdd} 13u {vdd} 13.001u 0)
 Rrst rstsrc rst 100
 

@@ -20,7 +20,7 @@ Rsource src port {rsource}
 Cport port 0 {cport}
 
 * probes between OTA1's output and O1, and between OTA2's output and OUT
-xblocks vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp
+xblocks vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp rst done
 + vmid vrst x sense ota1_out o1 ota2_out out cedcap_blocks
 Vprobe_o1 ota1_out o1 DC 0 AC {vac_o1}
 Iprobe_o1 0 ota1_out DC 0 AC {iac_o1}

@@ -20,7 +20,7 @@ Hsense isc 0 Vsense 1
 * test current into the sense node, for its impedance in calibration mode
 Itest 0 xdut.sense DC 0 AC {itest}
 
-xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp cedcap_analog
+xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp rst done cedcap_analog
 
 .control
 noise v(isc) Vport lin 1 100k 100k

@@ -23,12 +23,14 @@ xbd3 d3 codesrc vdd 0 sg13g2_buf_1
 xbd2 d2 codesrc vdd 0 sg13g2_buf_1
 xbd1 d1 codesrc vdd 0 sg13g2_buf_1
 xbd0 d0 codesrc vdd 0 sg13g2_buf_1
+xbrst rst 0 vdd 0 sg13g2_buf_1
+xbdone done 0 vdd 0 sg13g2_buf_1
 
 * port held at mid-supply through 1 kohm, coming up with the supply
 Vport src 0 PWL(0 0 1u {vdd/2})
 Rsource src port 1k
 
-xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp cedcap_analog
+xdut vdd 0 ibias port cal res stb half d7 d6 d5 d4 d3 d2 d1 d0 cmp rst done cedcap_analog
 xbcmp cmpo cmp vdd 0 sg13g2_buf_1
 
 .save v(res) v(xdut.vrst) v(xdut.vmid) v(xdut.x) v(xdut.sense)

@@ -11,11 +11,13 @@ class MeasureError(RuntimeError):
     pass
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, complex_values=False):
     """Columns of a wrdata file, as {name: array}.
 
     wrdata writes the scale before every vector, so a file of n real vectors has 2n columns,
     and of n complex ones 3n (scale, real, imaginary). Complex vectors come back complex.
+    With complex_values, only 3n columns are taken, since 2n columns of a longer list read the
+    same as fewer complex vectors.
     """
     path = Path(path)
     if not path.is_file():
@@ -35,7 +37,7 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path}: rows of unequal length {sorted(widths)}")
     data = np.array(rows)
     width = data.shape[1]
-    if width == 2 * len(columns):
+    if width == 2 * len(columns) and not complex_values:
         result = {"scale": data[:, 0]}
         result.update({name: data[:, 2 * index + 1] for index, name in enumerate(columns)})
     elif width == 3 * len(columns):

@@ -125,9 +125,10 @@ XCF o1 x cap_cmim w=12.85u l=12.85u
 xota2 vdd 0 ib o1 x out ota2
 Ibiasdac vdd ibdac 10u
 Rbiasdac vdd ibdac 10Meg
-xdac vdd 0 ibdac d7 d6 d5 d4 d3 d2 d1 d0 hl out dac
+xdac vdd 0 ibdac d7 d6 d5 d4 d3 d2 d1 d0 hl rst out dac
 Vhalf hls 0 DC {half*vdd}
 xbhalf hl hls vdd 0 sg13g2_buf_1
+xbrst rst 0 vdd 0 sg13g2_buf_1
 """
     for bit in range(8):
         text += f"Vd{bit} d{bit}s 0 DC {{b{bit}*vdd}}\nxbd{bit} d{bit} d{bit}s vdd 0 sg13g2_buf_1\n"

@@ -28,8 +28,9 @@ xbd2 D2 ld2 VDD VSS sg13g2_buf_1
 xbd1 D1 ld1 VDD VSS sg13g2_buf_1
 xbd0 D0 ld0 VDD VSS sg13g2_buf_1
 xbdone DONE ldone VDD VSS sg13g2_buf_4
+xbdonea DONEA ldone VDD VSS sg13g2_buf_1
 
-xanalog VDD VSS IBIAS PORT CAL RES STB HALF D7 D6 D5 D4 D3 D2 D1 D0 CMP cedcap_analog
+xanalog VDD VSS IBIAS PORT CAL RES STB HALF D7 D6 D5 D4 D3 D2 D1 D0 CMP RSTI DONEA cedcap_analog
 
 * estimated wire loads of the control nets
 cwcal CAL VSS 40f
@@ -45,6 +46,7 @@ cwd2 D2 VSS 10f
 cwd1 D1 VSS 10f
 cwd0 D0 VSS 10f
 cwcmp CMP VSS 10f
+cwdonea DONEA VSS 10f
 .ends cedcap
 
 * Bridges stand for the logic's own cell outputs and input stages, which the stdcell buffers

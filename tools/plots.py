@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from cedcap import loop, measure  # noqa: E402
+from cedcap import loop, measure, psrr  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 FIGURE = re.compile(r"^\s*(offset_na|offset_pre_na)\s*=\s*(\S+)")
@@ -35,6 +35,24 @@ def admittance(runs, out):
         axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "admittance.png", dpi=90)
+
+
+def supply_rejection(runs, out):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        folder = runs / "psrr" / corner
+        port = measure.read_wrdata(folder / "port.txt", ["vport", "iport"], complex_values=True)
+        ripple = measure.read_wrdata(folder / "ripple.txt", ["vport", "iport", "vx"], complex_values=True)
+        y = measure.admittance(port["vport"], port["iport"])
+        axis.semilogx(port["scale"], psrr.rejection_db(y, ripple["iport"]), label=corner)
+    axis.axvspan(*psrr.BAND_HZ, color="0.9")
+    axis.axhline(30, color="0.5", linestyle="--", label="30 dB")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("w Ceq / port ripple current (dB)")
+    axis.legend()
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "supply_rejection.png", dpi=90)
 
 
 def loop_gain(runs, out, corner, case, probe):
@@ -88,6 +106,7 @@ def main():
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     admittance(args.runs, args.out)
+    supply_rejection(args.runs, args.out)
     loop_gain(args.runs, args.out, "fast", "current_c2p", "o1")
     offsets(args.runs, args.out)
 

@@ -67,8 +67,8 @@ T {the plain long NMOS has an Early voltage of only 5 to 8 V at these currents.}
 T {MBIASTOP, MREFTOP and MSINKTOP are eight times the width of their bottoms.} -240 406 0 0 0.25 0.25 {}
 T {start-up help for the gate line} 600 270 0 0 0.25 0.25 {}
 T {0.3 uA, 80% of the replica} 600 300 0 0 0.25 0.25 {}
-T {MDETECTTOP 1.6u/1u, 64x bottom W/L} 600 318 0 0 0.25 0.25 {}
-T {MDETECTBOTTOM 0.4u/16u} 600 336 0 0 0.25 0.25 {}
+T {MDETECTBOTTOM 0.4u/16u, no cascode:} 600 318 0 0 0.25 0.25 {}
+T {a mid-node rose over VDD on fast ramps} 600 336 0 0 0.25 0.25 {}
 T {MHELP 0.5u/4u, long because its} 920 300 0 0 0.25 0.25 {}
 T {leakage adds to the reference} 920 318 0 0 0.25 0.25 {}
 T {MHELPSINK 1u/2u, a few uA from IB} 920 336 0 0 0.25 0.25 {}
@@ -79,20 +79,20 @@ T {which keeps the line free until the bias is up.} 600 424 0 0 0.25 0.25 {}
 T {sink, 128.5 LSB at OUT = VDD/2, sized at tt} 4560 270 0 0 0.25 0.25 {}
 T {MSINKTOP 16.56u/1u x2} 4560 288 0 0 0.25 0.25 {}
 T {MSINKBOTTOM 2.07u/8u} 4560 306 0 0 0.25 0.25 {}
-T {MCLAMP7 hv 1u/1u} 1350 -434 0 0 0.25 0.25 {}
-T {MCLAMP6 hv 1u/1u} 1750 -434 0 0 0.25 0.25 {}
-T {MCLAMP5 hv 1u/1u} 2150 -434 0 0 0.25 0.25 {}
-T {MCLAMP4 hv 1u/1u} 2550 -434 0 0 0.25 0.25 {}
-T {MCLAMP3 hv 1u/1u} 2950 -434 0 0 0.25 0.25 {}
-T {MCLAMP2 hv 1u/1u} 3350 -434 0 0 0.25 0.25 {}
-T {MCLAMP1 hv 1u/1u} 3750 -434 0 0 0.25 0.25 {}
-T {MCLAMP0 hv 1u/1u} 4150 -434 0 0 0.25 0.25 {}
-T {MCLAMPHALF hv 1u/1u} 4550 -434 0 0 0.25 0.25 {}
-T {source node clamps, MCLAMP7 to MCLAMPHALF, thick-oxide NMOS 1u/1u, gate and source on VSS} 1200 170 0 0 0.25 0.25 {}
-T {While the array's channels form after the supply ramp, both steering switches are off and the long} 1200 188 0 0 0.25 0.25 {}
-T {sources pull their drains below VSS (to -3 V in the quasi-static model at slow, -0.8 V in the kit's} 1200 206 0 0 0.25 0.25 {}
-T {non-quasi-static one). Each clamp holds its node above -0.6 V. Thin-oxide clamps leaked 3 to 9 nA at} 1200 224 0 0 0.25 0.25 {}
-T {fast and 85 C beside a 23 nA LSB, the thick-oxide ones under 1 pA.} 1200 242 0 0 0.25 0.25 {}
+T {MHOLD7 hv 2u/0.45u} 1350 -434 0 0 0.25 0.25 {}
+T {MHOLD6 hv 2u/0.45u} 1750 -434 0 0 0.25 0.25 {}
+T {MHOLD5 hv 2u/0.45u} 2150 -434 0 0 0.25 0.25 {}
+T {MHOLD4 hv 2u/0.45u} 2550 -434 0 0 0.25 0.25 {}
+T {MHOLD3 hv 2u/0.45u} 2950 -434 0 0 0.25 0.25 {}
+T {MHOLD2 hv 2u/0.45u} 3350 -434 0 0 0.25 0.25 {}
+T {MHOLD1 hv 2u/0.45u} 3750 -434 0 0 0.25 0.25 {}
+T {MHOLD0 hv 2u/0.45u} 4150 -434 0 0 0.25 0.25 {}
+T {MHOLDHALF hv 2u/0.45u} 4550 -434 0 0 0.25 0.25 {}
+T {reset holds, MHOLD7 to MHOLDHALF, thick-oxide NMOS 2u/0.45u, on while RST is high} 1200 170 0 0 0.25 0.25 {}
+T {While the array's channels form after the supply ramp, a long source draws its channel charge from its node,} 1200 188 0 0 0.25 0.25 {}
+T {and a PMOS switch cannot pass it once the node falls under its threshold: the nodes fell to -3 V at slow.} 1200 206 0 0 0.25 0.25 {}
+T {During reset the code is 128, so the holds tie the dumped nodes to VSS and those of bit 7 and the half unit} 1200 224 0 0 0.25 0.25 {}
+T {to OUT. Thin-oxide NMOS leaked about 1 nA each at fast and 85 C, thick-oxide ones under 1 pA.} 1200 242 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -240 -660 0 1 {name=p0 lab=VDD}
 C {devices/iopin.sym} -240 240 0 1 {name=p1 lab=VSS}
 C {devices/ipin.sym} -240 20 0 0 {name=p2 lab=IB}
@@ -105,7 +105,8 @@ C {devices/ipin.sym} 3160 -120 0 0 {name=p8 lab=D2}
 C {devices/ipin.sym} 3560 -120 0 0 {name=p9 lab=D1}
 C {devices/ipin.sym} 3960 -120 0 0 {name=p10 lab=D0}
 C {devices/ipin.sym} 4360 10 0 0 {name=p11 lab=HALF}
-C {devices/opin.sym} 4940 40 0 0 {name=p12 lab=OUT}
+C {devices/ipin.sym} 4740 -120 0 0 {name=p12 lab=RST}
+C {devices/opin.sym} 4940 40 0 0 {name=p13 lab=OUT}
 N -240 -660 420 -660 {lab=VDD}
 N 420 -660 740 -660 {lab=VDD}
 N 740 -660 1340 -660 {lab=VDD}
@@ -180,17 +181,11 @@ N 740 -530 740 -190 {lab=DETECT}
 N 740 -190 740 50 {lab=DETECT}
 N 740 -190 800 -190 {lab=DETECT}
 C {devices/lab_wire.sym} 740 -350 0 0 {name=l10 sig_type=std_logic lab=DETECT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 80 0 0 {name=MDETECTTOP model=sg13_lv_nmos spiceprefix=X w=1.6u l=1u m=1 ng=1}
-C {devices/lab_pin.sym} 740 80 0 0 {name=l11 sig_type=std_logic lab=VSS}
-N 700 80 660 80 {lab=IB}
-C {devices/lab_pin.sym} 660 80 0 0 {name=l12 sig_type=std_logic lab=IB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 180 0 0 {name=MDETECTBOTTOM model=sg13_lv_nmos spiceprefix=X w=0.4u l=16u m=1 ng=1}
 C {devices/lab_pin.sym} 740 180 0 0 {name=l13 sig_type=std_logic lab=VSS}
 N 700 180 660 180 {lab=IB}
 C {devices/lab_pin.sym} 660 180 0 0 {name=l14 sig_type=std_logic lab=IB}
-N 740 110 740 130 {lab=DETECTMID}
-N 740 130 740 150 {lab=DETECTMID}
-C {devices/lab_wire.sym} 740 130 0 1 {name=l15 sig_type=std_logic lab=DETECTMID}
+N 740 50 740 150 {lab=DETECT}
 N 740 210 740 240 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -250 0 0 {name=MHELPINVP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u m=1 ng=1}
 C {devices/lab_pin.sym} 900 -250 0 0 {name=l16 sig_type=std_logic lab=VDD}
@@ -588,66 +583,89 @@ N 4820 110 4820 130 {lab=SINKMID}
 N 4820 130 4820 150 {lab=SINKMID}
 C {devices/lab_wire.sym} 4820 130 0 1 {name=l119 sig_type=std_logic lab=SINKMID}
 N 4820 210 4820 240 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -330 0 0 {name=MCLAMP7 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -330 0 0 {name=MHOLD7 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 1340 -400 1340 -360 {lab=NODE7}
-C {devices/lab_pin.sym} 1340 -330 0 0 {name=lclamp7b sig_type=std_logic lab=VSS}
-N 1340 -300 1340 -280 {lab=VSS}
-N 1300 -330 1300 -280 {lab=VSS}
-N 1300 -280 1340 -280 {lab=VSS}
-C {devices/lab_pin.sym} 1340 -280 0 1 {name=lclamp7s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -330 0 0 {name=MCLAMP6 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1340 -330 0 0 {name=lhold7b sig_type=std_logic lab=VSS}
+N 1340 -300 1340 -280 {lab=OUT}
+C {devices/lab_pin.sym} 1340 -280 0 1 {name=lhold7s sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1300 -330 0 1 {name=lhold7g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -330 0 0 {name=MHOLD6 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 1740 -400 1740 -360 {lab=NODE6}
-C {devices/lab_pin.sym} 1740 -330 0 0 {name=lclamp6b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1740 -330 0 0 {name=lhold6b sig_type=std_logic lab=VSS}
 N 1740 -300 1740 -280 {lab=VSS}
-N 1700 -330 1700 -280 {lab=VSS}
-N 1700 -280 1740 -280 {lab=VSS}
-C {devices/lab_pin.sym} 1740 -280 0 1 {name=lclamp6s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -330 0 0 {name=MCLAMP5 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1740 -280 0 1 {name=lhold6s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 -330 0 1 {name=lhold6g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -330 0 0 {name=MHOLD5 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 2140 -400 2140 -360 {lab=NODE5}
-C {devices/lab_pin.sym} 2140 -330 0 0 {name=lclamp5b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2140 -330 0 0 {name=lhold5b sig_type=std_logic lab=VSS}
 N 2140 -300 2140 -280 {lab=VSS}
-N 2100 -330 2100 -280 {lab=VSS}
-N 2100 -280 2140 -280 {lab=VSS}
-C {devices/lab_pin.sym} 2140 -280 0 1 {name=lclamp5s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -330 0 0 {name=MCLAMP4 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 2140 -280 0 1 {name=lhold5s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 -330 0 1 {name=lhold5g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -330 0 0 {name=MHOLD4 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 2540 -400 2540 -360 {lab=NODE4}
-C {devices/lab_pin.sym} 2540 -330 0 0 {name=lclamp4b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2540 -330 0 0 {name=lhold4b sig_type=std_logic lab=VSS}
 N 2540 -300 2540 -280 {lab=VSS}
-N 2500 -330 2500 -280 {lab=VSS}
-N 2500 -280 2540 -280 {lab=VSS}
-C {devices/lab_pin.sym} 2540 -280 0 1 {name=lclamp4s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2920 -330 0 0 {name=MCLAMP3 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 2540 -280 0 1 {name=lhold4s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2500 -330 0 1 {name=lhold4g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 -330 0 0 {name=MHOLD3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 2940 -400 2940 -360 {lab=NODE3}
-C {devices/lab_pin.sym} 2940 -330 0 0 {name=lclamp3b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2940 -330 0 0 {name=lhold3b sig_type=std_logic lab=VSS}
 N 2940 -300 2940 -280 {lab=VSS}
-N 2900 -330 2900 -280 {lab=VSS}
-N 2900 -280 2940 -280 {lab=VSS}
-C {devices/lab_pin.sym} 2940 -280 0 1 {name=lclamp3s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3320 -330 0 0 {name=MCLAMP2 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 2940 -280 0 1 {name=lhold3s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 -330 0 1 {name=lhold3g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 -330 0 0 {name=MHOLD2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 3340 -400 3340 -360 {lab=NODE2}
-C {devices/lab_pin.sym} 3340 -330 0 0 {name=lclamp2b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3340 -330 0 0 {name=lhold2b sig_type=std_logic lab=VSS}
 N 3340 -300 3340 -280 {lab=VSS}
-N 3300 -330 3300 -280 {lab=VSS}
-N 3300 -280 3340 -280 {lab=VSS}
-C {devices/lab_pin.sym} 3340 -280 0 1 {name=lclamp2s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3720 -330 0 0 {name=MCLAMP1 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 3340 -280 0 1 {name=lhold2s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 -330 0 1 {name=lhold2g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3720 -330 0 0 {name=MHOLD1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 3740 -400 3740 -360 {lab=NODE1}
-C {devices/lab_pin.sym} 3740 -330 0 0 {name=lclamp1b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 -330 0 0 {name=lhold1b sig_type=std_logic lab=VSS}
 N 3740 -300 3740 -280 {lab=VSS}
-N 3700 -330 3700 -280 {lab=VSS}
-N 3700 -280 3740 -280 {lab=VSS}
-C {devices/lab_pin.sym} 3740 -280 0 1 {name=lclamp1s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4120 -330 0 0 {name=MCLAMP0 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 3740 -280 0 1 {name=lhold1s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3700 -330 0 1 {name=lhold1g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4120 -330 0 0 {name=MHOLD0 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 4140 -400 4140 -360 {lab=NODE0}
-C {devices/lab_pin.sym} 4140 -330 0 0 {name=lclamp0b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4140 -330 0 0 {name=lhold0b sig_type=std_logic lab=VSS}
 N 4140 -300 4140 -280 {lab=VSS}
-N 4100 -330 4100 -280 {lab=VSS}
-N 4100 -280 4140 -280 {lab=VSS}
-C {devices/lab_pin.sym} 4140 -280 0 1 {name=lclamp0s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4520 -330 0 0 {name=MCLAMPHALF model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 4140 -280 0 1 {name=lhold0s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4100 -330 0 1 {name=lhold0g sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4520 -330 0 0 {name=MHOLDHALF model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 N 4540 -400 4540 -360 {lab=NODEHALF}
-C {devices/lab_pin.sym} 4540 -330 0 0 {name=lclampHALFb sig_type=std_logic lab=VSS}
-N 4540 -300 4540 -280 {lab=VSS}
-N 4500 -330 4500 -280 {lab=VSS}
-N 4500 -280 4540 -280 {lab=VSS}
-C {devices/lab_pin.sym} 4540 -280 0 1 {name=lclampHALFs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4540 -330 0 0 {name=lholdHALFb sig_type=std_logic lab=VSS}
+N 4540 -300 4540 -280 {lab=OUT}
+C {devices/lab_pin.sym} 4540 -280 0 1 {name=lholdHALFs sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 4500 -330 0 1 {name=lholdHALFg sig_type=std_logic lab=RSTH}
+T {reset drive} 4780 -420 0 0 0.25 0.25 {}
+T {MRSTINVP 1u/0.13u, MRSTINVN 0.5u/0.13u} 4780 -402 0 0 0.25 0.25 {}
+T {MHOLDDRVP 0.5u/0.13u, MHOLDDRVN 0.5u/0.13u} 4780 -384 0 0 0.25 0.25 {}
+T {MHOLDSINK 0.15u/4u, about 0.2 uA from IB: RSTH} 4780 -366 0 0 0.25 0.25 {}
+T {falls over about 150 ns, so the holds' gate charge} 4780 -348 0 0 0.25 0.25 {}
+T {does not pull the small nodes under VSS on release} 4780 -330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -260 0 0 {name=MRSTINVP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+C {devices/lab_pin.sym} 4820 -260 0 0 {name=lrstinvpb sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4820 -290 0 0 {name=lrstinvps sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=MRSTINVN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {devices/lab_pin.sym} 4820 -160 0 0 {name=lrstinvnb sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4820 -130 0 0 {name=lrstinvns sig_type=std_logic lab=VSS}
+N 4780 -260 4780 -160 {lab=RST}
+N 4780 -160 4780 -120 {lab=RST}
+N 4740 -120 4780 -120 {lab=RST}
+N 4820 -230 4820 -190 {lab=RSTB}
+C {devices/lab_wire.sym} 4820 -210 0 0 {name=lrstb sig_type=std_logic lab=RSTB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -260 0 0 {name=MHOLDDRVP model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {devices/lab_pin.sym} 4880 -260 0 1 {name=lholddrvpg sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 4920 -260 0 0 {name=lholddrvpb sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4920 -290 0 0 {name=lholddrvps sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -160 0 0 {name=MHOLDDRVN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {devices/lab_pin.sym} 4880 -160 0 1 {name=lholddrvng sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 4920 -160 0 0 {name=lholddrvnb sig_type=std_logic lab=VSS}
+N 4920 -230 4920 -190 {lab=RSTH}
+C {devices/lab_wire.sym} 4920 -210 0 0 {name=lrsth sig_type=std_logic lab=RSTH}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -60 0 0 {name=MHOLDSINK model=sg13_lv_nmos spiceprefix=X w=0.15u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 4880 -60 0 1 {name=lholdsinkg sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 4920 -60 0 0 {name=lholdsinkb sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4920 -30 0 0 {name=lholdsinks sig_type=std_logic lab=VSS}
+N 4920 -130 4920 -90 {lab=HOLDMID}
+C {devices/lab_wire.sym} 4920 -110 0 0 {name=lholdmid sig_type=std_logic lab=HOLDMID}

@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {vmid: quiet mid-supply for X, and a separate VRST buffer for the sense-node resets} -120 -480 0 0 0.5 0.5 {}
-T {divider, 8 units of 99 kohm, 1u/70u} -220 -440 0 0 0.25 0.25 {}
-T {2 pF, filters divider noise} 120 -10 0 0 0.25 0.25 {}
+T {vmid: mid-supply for the switches, VRST for the resets, quiet reference for X} -120 -480 0 0 0.5 0.5 {}
+T {divider, 8 units of 50 kohm, 1u/35u, 0.4 us with CQUIET} -220 -440 0 0 0.25 0.25 {}
 T {bias diode, 10 uA, 4u/2u} 240 200 0 0 0.25 0.25 {}
 T {VMID pair, 16u/2u, large for offset} 330 -110 0 0 0.25 0.25 {}
 T {mirror, 4u/4u} 330 -330 0 0 0.25 0.25 {}
@@ -18,8 +17,10 @@ T {VRST tail, 10 uA for slew, 4u/2u} 940 40 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -120 -400 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -120 340 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} 160 140 0 0 {name=p2 lab=IB}
-C {devices/opin.sym} 680 -180 0 0 {name=p3 lab=VMID}
-C {devices/opin.sym} 1120 -180 0 0 {name=p4 lab=VRST}
+C {devices/ipin.sym} 1240 -200 0 0 {name=p3 lab=DONE}
+C {devices/opin.sym} 1860 -60 0 0 {name=p4 lab=QUIET}
+C {devices/opin.sym} 680 -180 0 0 {name=p5 lab=VMID}
+C {devices/opin.sym} 1120 -180 0 0 {name=p6 lab=VRST}
 N -120 -400 0 -400 {lab=VDD}
 N 0 -400 320 -400 {lab=VDD}
 N 320 -400 520 -400 {lab=VDD}
@@ -31,14 +32,14 @@ N 100 340 220 340 {lab=VSS}
 N 220 340 420 340 {lab=VSS}
 N 420 340 620 340 {lab=VSS}
 N 620 340 920 340 {lab=VSS}
-C {sg13g2_pr/rhigh.sym} 0 -330 0 0 {name=RTOP1 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
-C {sg13g2_pr/rhigh.sym} 0 -250 0 0 {name=RTOP2 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
-C {sg13g2_pr/rhigh.sym} 0 -170 0 0 {name=RTOP3 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
-C {sg13g2_pr/rhigh.sym} 0 -90 0 0 {name=RTOP4 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RBOT1 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
-C {sg13g2_pr/rhigh.sym} 0 80 0 0 {name=RBOT2 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
-C {sg13g2_pr/rhigh.sym} 0 160 0 0 {name=RBOT3 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
-C {sg13g2_pr/rhigh.sym} 0 240 0 0 {name=RBOT4 model=rhigh spiceprefix=X w=1u l=70u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 -330 0 0 {name=RTOP1 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 -250 0 0 {name=RTOP2 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 -170 0 0 {name=RTOP3 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 -90 0 0 {name=RTOP4 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RBOT1 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 80 0 0 {name=RBOT2 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 160 0 0 {name=RBOT3 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
+C {sg13g2_pr/rhigh.sym} 0 240 0 0 {name=RBOT4 model=rhigh spiceprefix=X w=1u l=35u body=VSS m=1 b=0}
 N 0 -400 0 -360 {lab=VDD}
 N 0 -300 0 -280 {lab=DT1}
 C {devices/lab_wire.sym} 0 -290 0 0 {name=l0 sig_type=std_logic lab=DT1}
@@ -55,14 +56,11 @@ C {devices/lab_wire.sym} 0 120 0 0 {name=l4 sig_type=std_logic lab=DB2}
 N 0 190 0 210 {lab=DB3}
 C {devices/lab_wire.sym} 0 200 0 0 {name=l5 sig_type=std_logic lab=DB3}
 N 0 270 0 340 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CDIV model=cap_cmim spiceprefix=X w=36.5u l=36.5u m=1}
 N 0 -40 100 -40 {lab=DIV}
-N 100 -40 100 -30 {lab=DIV}
 N 100 -40 260 -40 {lab=DIV}
 N 260 -40 260 -100 {lab=DIV}
 N 260 -100 280 -100 {lab=DIV}
 C {devices/lab_wire.sym} 180 -40 0 0 {name=l6 sig_type=std_logic lab=DIV}
-N 100 30 100 340 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNREF model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l7 sig_type=std_logic lab=VSS}
 N 160 140 220 140 {lab=IB}
@@ -147,3 +145,60 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MNTAILR model=sg13_lv_nmos spice
 C {devices/lab_pin.sym} 880 50 0 1 {name=l22 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 920 50 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N 920 80 920 340 {lab=VSS}
+T {quiet reference for OTA1: DIV through a replica-biased pseudo-resistor into 4 pF,} 1200 -420 0 0 0.3 0.3 {}
+T {corner 14 to 80 Hz, bypassed until DONE so that it starts with the divider} 1200 -395 0 0 0.3 0.3 {}
+T {bypass drive, MINVP 1u/0.13u, MINVN 0.5u/0.13u} 1160 -340 0 0 0.25 0.25 {}
+T {bypass, 1u/0.5u and 2u/0.5u,} 1440 -300 0 0 0.25 0.25 {}
+T {PMOS in its own well on DIV} 1440 -282 0 0 0.25 0.25 {}
+T {MR 0.15u/90u, 1/1200 of the} 1700 -300 0 0 0.25 0.25 {}
+T {replica's W/L: 0.5 to 2.8 Gohm} 1700 -282 0 0 0.25 0.25 {}
+T {replica 4u/1u, weak inversion} 1960 -165 0 0 0.25 0.25 {}
+T {replica sink 0.15u/37.5u,} 1960 -15 0 0 0.25 0.25 {}
+T {about 20 nA from IB} 1960 3 0 0 0.25 0.25 {}
+T {4 pF, MIM, no leakage onto} 1680 40 0 0 0.25 0.25 {}
+T {the node; OTA1's input gate} 1680 58 0 0 0.25 0.25 {}
+T {draws 2 to 19 pA} 1680 76 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -250 0 0 {name=MINVP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+C {devices/lab_pin.sym} 1320 -250 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -280 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=MINVN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {devices/lab_pin.sym} 1320 -150 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -120 0 0 {name=l27 sig_type=std_logic lab=VSS}
+N 1280 -250 1280 -150 {lab=DONE}
+N 1240 -200 1280 -200 {lab=DONE}
+N 1320 -220 1320 -180 {lab=DONEB}
+N 1320 -200 1400 -200 {lab=DONEB}
+C {devices/lab_wire.sym} 1380 -200 0 0 {name=l28 sig_type=std_logic lab=DONEB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MBYPN model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {devices/lab_pin.sym} 1480 -150 0 1 {name=l29 sig_type=std_logic lab=DONEB}
+C {devices/lab_pin.sym} 1520 -150 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MBYPP model=sg13_lv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {devices/lab_pin.sym} 1580 -150 0 1 {name=l31 sig_type=std_logic lab=DONE}
+C {devices/lab_pin.sym} 1620 -150 0 0 {name=l32 sig_type=std_logic lab=DIV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -150 0 0 {name=MR model=sg13_lv_pmos spiceprefix=X w=0.15u l=90u ng=1 m=1}
+C {devices/lab_pin.sym} 1730 -150 0 1 {name=l33 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1770 -150 0 0 {name=l34 sig_type=std_logic lab=DIV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -150 0 0 {name=MREP model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1920 -150 0 0 {name=l35 sig_type=std_logic lab=DIV}
+N 1880 -150 1880 -100 {lab=G}
+N 1880 -100 1920 -100 {lab=G}
+N 1920 -120 1920 -100 {lab=G}
+N 1920 -100 1920 -30 {lab=G}
+C {devices/lab_wire.sym} 1920 -70 0 0 {name=l36 sig_type=std_logic lab=G}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=MSINK model=sg13_lv_nmos spiceprefix=X w=0.15u l=37.5u ng=1 m=1}
+C {devices/lab_pin.sym} 1880 0 0 1 {name=l37 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
+N 1520 -200 1920 -200 {lab=DIV}
+N 1520 -200 1520 -180 {lab=DIV}
+N 1620 -200 1620 -180 {lab=DIV}
+N 1770 -200 1770 -180 {lab=DIV}
+N 1920 -200 1920 -180 {lab=DIV}
+C {devices/lab_wire.sym} 1840 -200 0 0 {name=l40 sig_type=std_logic lab=DIV}
+N 1520 -120 1520 -60 {lab=QUIET}
+N 1620 -120 1620 -60 {lab=QUIET}
+N 1770 -120 1770 -60 {lab=QUIET}
+N 1520 -60 1860 -60 {lab=QUIET}
+N 1650 -60 1650 -30 {lab=QUIET}
+C {sg13g2_pr/cap_cmim.sym} 1650 0 0 0 {name=CQUIET model=cap_cmim spiceprefix=X w=51.6u l=51.6u m=1}
+C {devices/lab_pin.sym} 1650 30 0 0 {name=l41 sig_type=std_logic lab=VSS}
