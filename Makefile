@@ -72,8 +72,9 @@ plots:
 	python3 tools/plots.py build/signoff/cedcap/spec --out doc/figures
 
 # drawn leaves against the netlists of an earlier revision: devices and connections must agree.
-# The DAC's source node clamps came after the drawings, so the working tree differs from BEFORE
-# by those nine devices; AFTER=596d5a9 compares the drawings themselves.
+# The DAC's reset holds and the vmid block's quiet reference came after the drawings, so the
+# working tree differs from BEFORE in those two leaves; AFTER=596d5a9 compares the drawings
+# themselves.
 BEFORE ?= 2bdf2cd
 AFTER ?= 596d5a9
 .PHONY: compare-netlists

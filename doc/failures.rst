@@ -27,8 +27,9 @@ Offsets read on a port still settling
    With RST released 5 us after the supply ramp, the port was still charging its 500 pF through
    the 1 kohm source (about -4 uA at slow, 4.5 us after the ramp), so the untrimmed offset read
    2.7 uA at slow. The same held for the trimmed offset 2 us after done. RST is now held for 13 us,
-   because the vmid block's divider filter also pulls the port for about 11 us after the ramp at
-   slow, and the offset after trim is read from 5 us after done, which the slow corner needs.
+   because the quiet reference, charging through its bypass, also pulls the port for about 10 us
+   after the ramp at slow, and the offset after trim is read from 5 us after done, which the slow
+   corner needs.
 
 OTA1 loop unstable with a current-driven port
    The loop through OTA2, the port and the core resonates near 80 to 90 MHz at tt, because OTA2's
@@ -298,6 +299,39 @@ OTA2 pole and zero that could not be fitted
    1 MHz, which has no solution when the zero lies below the pole. The fit now matches magnitude
    and phase at 20 MHz.
 
+Quiet reference for X
+---------------------
+
+Half the supply ripple on X
+   X sat at VMID, which is VDD/2 from the divider, so supply ripple reached X at half its size and
+   came out at the port with the core's current: the port looked like a capacitor to a node
+   carrying VDD/2. With OTA1's input on VMID, as the planted fault puts it back, the psrr bench
+   gives 6.5 dB at each corner (schematic). OTA1's input now takes QUIET, the divider filtered by
+   a replica-biased pseudo-resistor into 4 pF, with its corner at 14 to 78 Hz.
+
+VMID buffer in the ripple path
+   With the filter in front of the VMID buffer, X still carried 4% of the ripple at tt, because
+   the five-transistor follower's input devices see VDD on one drain and not on the other, and
+   their output conductance turns that into an offset. Longer devices only took it to 2% (ac runs
+   of the vmid block alone, outside the project). OTA1
+   therefore takes QUIET straight, and VMID, still from the divider, serves only the switches'
+   middle nodes and the VRST buffer.
+
+Leakage of the quiet node at the hand-over
+   QUIET sits on the divider through its bypass during calibration and relaxes by the leakage
+   times the pseudo-resistor once DONE opens the bypass, and X carries that ramp onto the port as
+   Ceq/C_QUIET times the leakage. With 2 pF and the VMID buffer's 32 um2 input on the node as well,
+   about 40 pA at fast made about 10 nA at the port. The buffer now sits on the divider, OTA1's
+   input is the only gate on QUIET (2 to 19 pA from slow to fast) and the capacitor is 4 pF, so
+   the estimate is 0.3 to 2.3 nA from slow to fast, a ramp that lasts 2 to 11 ms. These leakage
+   figures are from operating points of decks outside the project, built on the ac bench.
+
+Reference settling after the ramp
+   With 4 pF on QUIET behind the 198 kohm divider and a bypass of 0.5 um devices, the port still
+   drew -29 nA at slow when RST fell, 12 us after the ramp (cal bench). The divider is now 8 units
+   of 50 kohm and the bypass twice as wide, which brings the port back to 72.6 nA before trim,
+   within 5 nA of its value before the change.
+
 Trim DAC
 --------
 
@@ -315,17 +349,31 @@ Source nodes below VSS during the supply ramp
    40 um long sources draw their channel charge from their drains, so NODE0 to NODE7 swung to
    -2.8 to -3.2 V at slow in a DAC-only ramp with code 128 and to -1.4 V in the cal bench
    (mismatch sample 11). The kit's non-quasi-static model (rfmode=1 on the sources) still gave
-   -0.8 V. A gate-grounded thin-oxide clamp (0.15u/1u) held the nodes at -0.42 V but leaked 3 to
-   9 nA at fast and 85 C, which took the DAC bench's DNL from 0.02 to 1.36 LSB. A thick-oxide
-   clamp (sg13_hv_nmos 1u/0.45u) leaks under 1 pA and holds -0.56 V, but one slow mismatch sample
-   of the cal bench then stopped with a time step too small at 1.6 us. The clamp is now 1u/1u,
-   which holds -0.55 V, keeps the DNL at 0.02 LSB at fast and runs all 30 slow samples (offset
-   0.19 to 17.5 nA, `signoff sim signoff/cedcap.toml cal --corner slow`, schematic). All figures
-   here are from the schematic. The DNL figures are from the dac bench at fast. The DAC-only ramp,
-   the NQS runs, the clamp leakage sweeps and the sample 11 reruns were decks outside the project,
-   made from the signoff run folders and not committed. The 30-sample offsets came from the
-   device-list netlist, whose device order gives other mismatch draws than the drawn one (CI on
-   the drawn netlist: 0.38 to 16.3 nA).
+   -0.8 V. A PMOS dump cannot pass that charge once its node falls under its threshold, and a
+   node steered to OUT gets too little through its PMOS switch while VDD is still low. Nine
+   thick-oxide clamps first held the nodes near -0.55 V, which still left about 1.6 V across the
+   switches' thin oxide, and they were checked at slow only. The clamps are gone. While RST is
+   high the code is 128, and thick-oxide NMOS holds (2u/0.45u) tie the dumped nodes to VSS and
+   the nodes of bit 7 and the half unit to OUT. The dac_startup bench now shows every node of the
+   DAC inside -86 to +23 mV of the rails over ramps of 0.1, 1, 10 and 100 us at the three
+   corners, and the dac bench's DNL at fast is 0.024 LSB as before (``signoff sim
+   signoff/cedcap.toml dac_startup`` and ``dac``, schematic). The attempts on the way:
+
+   * NMOS dumps in place of the PMOS ones hold a dumped node at VSS at all times, but a thin-oxide
+     NMOS leaks about 1 nA at fast and 85 C from a node or from OUT whatever its length (0.5 to
+     8 um), and the dumped nodes then swing 0.6 V at every code change, which disturbs the gate
+     line. The DNL at fast rose to 0.1 to 1.4 LSB.
+   * PMOS holds from VDD while RST is high crowbar into OUT through the switch of bit 7, 5 uA
+     during reset with 0.15u/2u holds and 44 uA with short ones.
+   * Thick-oxide holds of 1u driven straight by RST pulled NODE0 to -0.30 V when released,
+     because their gate charge lands on a node that only 23 nA recharges; 0.3u holds still gave
+     -0.17 V. RST now reaches the holds through a pull-down limited to about 0.2 uA from IB, so
+     they release over about 150 ns. The first such driver, a long NMOS, coupled the inverter's
+     edge onto the hold line 0.55 V over VDD through its own gate.
+   * 0.3u holds were too weak at slow, -40 C, while VDD passes 0.5 V on the 100 us ramp, where the
+     start-up aid pulls the gate line down: NODE5 fell to -129 mV. The holds are 2u.
+   * The start-up detector's cascode mid-node rose 0.11 to 0.23 V over VDD on the 0.1 us ramp,
+     pushed by its 16 um long bottom device's channel, so the detector sink is one device now.
 
 OTA2 layout
 -----------

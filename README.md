@@ -3,11 +3,13 @@
 cedcap is a grounded capacitance multiplier for IHP SG13G2. It makes 500 pF at its port from a
 5 pF cap_cmim core, as the loop capacitor of a limiting amplifier's offset-cancellation loop. The
 multiplication is current-mode and set by a resistor ratio: OTA1 holds the core's bottom plate X at
-VMID through the 200 kohm resistor R, so the core current appears across R, and OTA2 impresses that
-voltage on R_k with two folded flipped voltage followers and returns k times the core current to
-the port. So Ceq = C (1 + k) with k = 2 A_vf R / R_k, which holds over process and temperature
-because R and R_k are matched rhigh units. At every start-up an 8-bit SAR trims the port's offset
-current.
+QUIET, a mid-supply reference filtered far below the band, through the 200 kohm resistor R, so the
+core current appears across R, and OTA2 impresses that voltage on R_k with two folded flipped
+voltage followers and returns k times the core current to the port. So Ceq = C (1 + k) with
+k = 2 A_vf R / R_k, which holds over process and temperature because R and R_k are matched rhigh
+units. Because X is quiet, supply ripple reaches the port more than 39 dB under what the 500 pF
+itself carries from 20 to 200 kHz, so the port behaves like a capacitor to ground. At every start-up
+an 8-bit SAR trims the port's offset current.
 
 ```
  PORT ─┬─[S_core: T-switch, middle to VMID when open]── CT ══ C 5p ══ X ─────┐
@@ -19,9 +21,11 @@ current.
                     │ ◄── DAC (8 bit, ±3 uA, half LSB during trials)     │
                     ├─[S_sense]── SENSE ── C_sense 2p ── comparator (+)   │
                     └─[S_reset]── VRST     REF ── C_ref 2p ── comparator (−), S_ref to VRST
-  VMID (quiet) ──► OTA1 (+)      X ──► OTA1 (−)
-  IBIAS ──► bias ──► OTA1, OTA2, DAC, VMID and VRST buffers
+  VDD/2 divider ─┬─ pseudo-resistor (bypassed until DONE) ── QUIET, 4 pF ──► OTA1 (+)     X ──► OTA1 (−)
+                 └─ VMID buffer (switch middles) ── VRST buffer (resets)
+  IBIAS ──► bias ──► OTA1, OTA2, DAC, VMID and VRST buffers, the reference's replica
   CLK, RST ──► cal_sar (SystemVerilog) ──► switches, DAC code, strobe, DONE
+  RST ──► DAC source-node holds        DONE ──► reference bypass
 ```
 
 ## Ports
