@@ -47,7 +47,7 @@ def figures(freq, port_admittance, ripple_current, x_ripple):
         "rejection_db": measure.lowest(band),
         "rejection_100k_db": float(measure._at(freq, rejection, SPOT_HZ)),
         "ripple_100k_na_per_mv": float(measure._at(freq, spot_ripple, SPOT_HZ)) * 1e6,
-        "direct_100k_na_per_mv": float(measure._at(freq, direct, SPOT_HZ)) * 1e6,
+        "direct_na_per_mv": measure.highest(measure.band(freq, direct, *BAND_HZ)) * 1e6,
     }
 
 

@@ -10,7 +10,7 @@ the port's offset current at every start-up.
 Operation
 ---------
 
-OTA1 holds the core's bottom plate X at VMID through the 200 kohm resistor R, so the current into
+OTA1 holds the core's bottom plate X at QUIET through the 200 kohm resistor R, so the current into
 the core flows through R and appears across it. OTA2 senses that voltage across R, impresses it on
 R_k with two flipped voltage followers and returns k times the core current to the port through a
 class-AB mirror. The port therefore carries (1 + k) times the core current, and
@@ -25,7 +25,7 @@ through OTA2 and the port stable however the port is driven.
 
     PORT ─┬─ S_core ── CT ══ C 5 pF ══ X ──────────────────┐
           ├─ R_d 1.75 kohm ── C_d 51.4 pF ── VSS            │
-          │                                ┌── R ─── Cf ──┤── O1 ◄── OTA1 ◄── VMID
+          │                                ┌── R ─── Cf ──┤── O1 ◄── OTA1 ◄── QUIET
           └─ S_out ── OUT ◄── OTA2 (senses O1 − X across R, R_k)
                        ◄── trim DAC (8 bit, ±3 uA)
                        ── S_sense ── C_sense 2 pF ── comparator ── SAR logic ── DONE
@@ -40,7 +40,8 @@ VDD     supply     1.08 V to 1.32 V
 VSS     supply     ground
 IBIAS   input      10 uA sunk into the block, from the receiver's bias
 CLK     input      10 MHz, needed from before RST falls until DONE rises
-RST     input      active high, asynchronous assert, released on a clock edge
+RST     input      active high, asynchronous assert, released on a clock edge, held at least
+                   12 us after VDD is up
 PORT    analog     the capacitor, biased near VDD/2 by the external loop
 DONE    output     high once the trim code is held
 ======  =========  ==========================================================================

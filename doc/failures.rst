@@ -307,7 +307,7 @@ Half the supply ripple on X
    came out at the port with the core's current: the port looked like a capacitor to a node
    carrying VDD/2. With OTA1's input on VMID, as the planted fault puts it back, the psrr bench
    gives 6.5 dB at each corner (schematic). OTA1's input now takes QUIET, the divider filtered by
-   a replica-biased pseudo-resistor into 4 pF, with its corner at 14 to 78 Hz.
+   a replica-biased pseudo-resistor into 4 pF, with its corner at 120 to 670 Hz.
 
 VMID buffer in the ripple path
    With the filter in front of the VMID buffer, X still carried 4% of the ripple at tt, because
@@ -323,8 +323,19 @@ Leakage of the quiet node at the hand-over
    Ceq/C_QUIET times the leakage. With 2 pF and the VMID buffer's 32 um2 input on the node as well,
    about 40 pA at fast made about 10 nA at the port. The buffer now sits on the divider, OTA1's
    input is the only gate on QUIET (2 to 19 pA from slow to fast) and the capacitor is 4 pF, so
-   the estimate is 0.3 to 2.3 nA from slow to fast, a ramp that lasts 2 to 11 ms. These leakage
-   figures are from operating points of decks outside the project, built on the ac bench.
+   the estimate is 0.3 to 2.3 nA from slow to fast, a ramp that lasts 0.2 to 1.3 ms. These
+   leakage figures are from operating points of decks outside the project, built on the ac
+   bench. A cal run at tt and at fast with QUIET saved read the ramp as 0.7 and 2.4 nA.
+
+Operating point lost with a long pseudo-resistor
+   The pseudo-resistor was first 90 um long, 0.5 to 2.8 Gohm, for a corner of 14 to 78 Hz. A
+   subthreshold resistor passes at most about n Vt / R once the voltage across it grows, only
+   7 pA at slow, so gmin stepping pulled QUIET to ground and Newton never found its way back. In
+   40 of the 60 ac runs over the slow mismatch samples ngspice fell back to a transient operating
+   point that left QUIET near 0 V, and Ceq read 59.9 pF (22.5 um: 12 of 60). At 10 um it is 60 to
+   330 Mohm, passes about 100 to 500 pA, and the operating point converged in 58 of 60 runs at the
+   first try and in all 60 for the ac analysis itself. The corner rose to 120 to 670 Hz, which took
+   the rejection at fast from 41 to 33 dB.
 
 Reference settling after the ramp
    With 4 pF on QUIET behind the 198 kohm divider and a bypass of 0.5 um devices, the port still

@@ -47,6 +47,7 @@ cwd1 D1 VSS 10f
 cwd0 D0 VSS 10f
 cwcmp CMP VSS 10f
 cwdonea DONEA VSS 10f
+cwrsti RSTI VSS 20f
 .ends cedcap
 
 * Bridges stand for the logic's own cell outputs and input stages, which the stdcell buffers

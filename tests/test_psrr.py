@@ -87,8 +87,16 @@ def test_ripple_outside_the_band_does_not_count(tmp_path):
 
 def test_direct_path_is_told_apart_from_x(tmp_path):
     found = figures_of(tmp_path, *bench_sweeps(0.01, direct=2e-6))
-    assert found["direct_100k_na_per_mv"] == pytest.approx(2.0, rel=1e-3)
-    assert figures_of(tmp_path, *bench_sweeps(0.01))["direct_100k_na_per_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["direct_na_per_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures_of(tmp_path, *bench_sweeps(0.01))["direct_na_per_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("edge_hz", [25e3, 180e3])
+def test_largest_direct_path_in_the_band_is_found(tmp_path, edge_hz):
+    freq = np.logspace(3, 6, 121)
+    direct = np.where(np.abs(np.log10(freq / edge_hz)) < 0.02, 3e-6, 1e-6)
+    found = figures_of(tmp_path, *bench_sweeps(0.01, freq=freq, direct=direct))
+    assert found["direct_na_per_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
 def test_ripple_sweep_without_x_fails(tmp_path):

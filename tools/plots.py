@@ -17,6 +17,15 @@ CORNERS = ["tt", "slow", "fast"]
 FIGURE = re.compile(r"^\s*(offset_na|offset_pre_na)\s*=\s*(\S+)")
 
 
+def save(figure, axis, xlabel, ylabel, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend()
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def admittance(runs, out):
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
     for corner in CORNERS:
@@ -47,12 +56,7 @@ def supply_rejection(runs, out):
         axis.semilogx(port["scale"], psrr.rejection_db(y, ripple["iport"]), label=corner)
     axis.axvspan(*psrr.BAND_HZ, color="0.9")
     axis.axhline(30, color="0.5", linestyle="--", label="30 dB")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("w Ceq / port ripple current (dB)")
-    axis.legend()
-    axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "supply_rejection.png", dpi=90)
+    save(figure, axis, "frequency (Hz)", "w Ceq / port ripple current (dB)", out / "supply_rejection.png")
 
 
 def loop_gain(runs, out, corner, case, probe):
@@ -91,12 +95,7 @@ def offsets(runs, out):
     axis.semilogy(samples, np.abs(before), "o", label="before trim")
     axis.semilogy(samples, np.abs(after), "s", label="after trim")
     axis.axhline(40, color="0.5", linestyle="--", label="40 nA")
-    axis.set_xlabel("mismatch sample at slow")
-    axis.set_ylabel("|port offset| (nA)")
-    axis.legend()
-    axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "offsets.png", dpi=90)
+    save(figure, axis, "mismatch sample at slow", "|port offset| (nA)", out / "offsets.png")
 
 
 def main():

@@ -146,15 +146,15 @@ C {devices/lab_pin.sym} 880 50 0 1 {name=l22 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 920 50 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N 920 80 920 340 {lab=VSS}
 T {quiet reference for OTA1: DIV through a replica-biased pseudo-resistor into 4 pF,} 1200 -420 0 0 0.3 0.3 {}
-T {corner 14 to 80 Hz, bypassed until DONE so that it starts with the divider} 1200 -395 0 0 0.3 0.3 {}
+T {corner 120 to 670 Hz, bypassed until DONE so that it starts with the divider} 1200 -395 0 0 0.3 0.3 {}
 T {bypass drive, MINVP 1u/0.13u, MINVN 0.5u/0.13u} 1160 -340 0 0 0.25 0.25 {}
 T {bypass, 1u/0.5u and 2u/0.5u,} 1440 -300 0 0 0.25 0.25 {}
 T {PMOS in its own well on DIV} 1440 -282 0 0 0.25 0.25 {}
-T {MR 0.15u/90u, 1/1200 of the} 1700 -300 0 0 0.25 0.25 {}
-T {replica's W/L: 0.5 to 2.8 Gohm} 1700 -282 0 0 0.25 0.25 {}
+T {MR 0.15u/10u, 1/267 of the} 1700 -300 0 0 0.25 0.25 {}
+T {replica's W/L: 60 to 330 Mohm} 1700 -282 0 0 0.25 0.25 {}
 T {replica 4u/1u, weak inversion} 1960 -165 0 0 0.25 0.25 {}
 T {replica sink 0.15u/37.5u,} 1960 -15 0 0 0.25 0.25 {}
-T {about 20 nA from IB} 1960 3 0 0 0.25 0.25 {}
+T {27 to 47 nA from IB} 1960 3 0 0 0.25 0.25 {}
 T {4 pF, MIM, no leakage onto} 1680 40 0 0 0.25 0.25 {}
 T {the node; OTA1's input gate} 1680 58 0 0 0.25 0.25 {}
 T {draws 2 to 19 pA} 1680 76 0 0 0.25 0.25 {}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1520 -150 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MBYPP model=sg13_lv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {devices/lab_pin.sym} 1580 -150 0 1 {name=l31 sig_type=std_logic lab=DONE}
 C {devices/lab_pin.sym} 1620 -150 0 0 {name=l32 sig_type=std_logic lab=DIV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -150 0 0 {name=MR model=sg13_lv_pmos spiceprefix=X w=0.15u l=90u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -150 0 0 {name=MR model=sg13_lv_pmos spiceprefix=X w=0.15u l=10u ng=1 m=1}
 C {devices/lab_pin.sym} 1730 -150 0 1 {name=l33 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1770 -150 0 0 {name=l34 sig_type=std_logic lab=DIV}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -150 0 0 {name=MREP model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
