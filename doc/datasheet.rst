@@ -10,16 +10,26 @@ the port's offset current at every start-up.
 Operation
 ---------
 
-OTA1 holds the core's bottom plate X at QUIET through the 200 kohm resistor R, so the current into
-the core flows through R and appears across it. OTA2 senses that voltage across R, impresses it on
-R_k with two flipped voltage followers and returns k times the core current to the port through a
-class-AB mirror. The port therefore carries (1 + k) times the core current, and
+OTA1 holds the core's bottom plate X at a quiet mid-supply reference through the 200 kohm
+resistor R, so the current into the core flows through R and appears across it. OTA2 senses that
+voltage across R, impresses it on R_k with two flipped voltage followers and returns k times the
+core current to the port through a class-AB mirror. The port therefore carries (1 + k) times the core current, and
 
     Ceq = C (1 + k) + C_d,    k = 2 A_vf R / R_k
 
 with C = 5 pF, k about 88.5 at tt and C_d = 51.4 pF. A damping network (R_d 1.75 kohm in series
 with C_d from PORT to VSS) makes the port resistive above a few MHz, which keeps OTA1's loop
 through OTA2 and the port stable however the port is driven.
+
+X is the core's plate opposite the port, so anything that moves X reaches the port multiplied, like
+a signal. OTA1 therefore holds X at QUIET, which is VDD/2 from a resistive divider filtered into
+4 pF through a pseudo-resistor: a 0.15u/10u PMOS whose gate is biased by a replica carrying about
+30 nA from IB, 60 to 330 Mohm from fast to slow, so the filter's corner sits at 120 to 670 Hz. A
+plain divider would put half the supply ripple on X, and the port would then look like a
+capacitor to VDD/2 rather than to ground. While RST is high and during calibration a transmission
+gate bypasses the pseudo-resistor, so QUIET follows the divider within microseconds of power-up,
+and DONE opens it. The switches' middle nodes and the VRST buffer take VMID, a buffered copy of
+the divider, which needs no filtering.
 
 ::
 
@@ -71,24 +81,26 @@ the offsets and at tt, slow and fast with 1.08 V for the capacitance.
 ===========================================  ======  ======  ======  ========  =================
 Parameter                                    Min     Typ     Max     Unit      Source
 ===========================================  ======  ======  ======  ========  =================
-Equivalent capacitance at 100 kHz            445.7   500.2   543.3   pF        ac, 3 corners
+Equivalent capacitance at 100 kHz            445.5   500.0   542.6   pF        ac, 3 corners
 Equivalent capacitance, fast at 1.08 V       440.7                   pF        ac
-Equivalent capacitance, samples at tt        488.3           510.0   pF        ac, 30 samples
-Equivalent capacitance, samples at slow      528.1           554.6   pF        ac, 30 samples
-Equivalent capacitance, samples, fast 1.08V  430.9           448.3   pF        ac, 30 samples
-Admittance phase, 20 kHz to 200 kHz          83.3            89.1    deg       ac, 3 corners
-Port conductance near DC                     0.47    0.69    0.69    uS        ac, 3 corners
+Equivalent capacitance, samples at tt        486.2           520.1   pF        ac, 30 samples
+Equivalent capacitance, samples at slow      521.1           565.7   pF        ac, 30 samples
+Equivalent capacitance, samples, fast 1.08V  430.0           456.9   pF        ac, 30 samples
+Admittance phase, 20 kHz to 200 kHz          83.3            89.2    deg       ac, 3 corners
+Port conductance near DC                     0.44    0.67    0.67    uS        ac, 3 corners
+Supply rejection, 20 kHz to 200 kHz          33.0    37.3    41.3    dB        psrr, 3 corners
 Multiplication factor k                      86.2    88.5    88.5              ota2, model
 OTA2 follower gain A_vf                      0.950   0.972   0.976             ota2, model
 k mismatch sigma, 30 samples                 1.34    1.51    1.93    %         model
 Projected Ceq yield, 425 to 575 pF           99.84   100     100     %         model
-Port offset current after trim, samples      0.77            16.5    nA        cal, 30 samples
-Port offset current after trim, corners      7.1     7.1     11.8    nA        cal, 3 corners
-Port offset current before trim, samples     45              1232    nA        cal, 30 samples
+Port offset current after trim, samples      0.01            21.4    nA        cal, 30 samples
+Port offset current after trim, corners      5.8     15.4    15.4    nA        cal, 3 corners
+Port offset current before trim, samples     0.9             1547    nA        cal, 30 samples
 Calibration time                                     330             cycles    cal, 3 corners
-Supply current after calibration             204     241     268     uA        cal, 3 corners
-OTA1 loop phase margin, worst port case      56.7    61.6    61.6    deg       loop, 3 corners
-Port noise current at 100 kHz (estimate)     32.8    39.1    46.4    pA/rtHz   noise, 3 corners
+Supply current after calibration             204     242     271     uA        cal, 3 corners
+OTA1 loop phase margin, worst port case      56.6    61.2    61.2    deg       loop, 3 corners
+Port noise current at 100 kHz (estimate)     26.5    34.8    43.9    pA/rtHz   noise, 3 corners
+DAC nodes on supply ramps, 0.1 to 100 us     -86             +22     mV        dac_startup, 3 corners
 ===========================================  ======  ======  ======  ========  =================
 
 k and A_vf are printed by the ota2 bench on the extracted OTA2 at tt, slow and fast and by the
@@ -98,7 +110,11 @@ and the yield projection are the model bench's, from 30 fixed-seed samples of OT
 tt, slow, fast and fast with 1.08 V; the sigma is largest at slow, and the yield smallest there.
 
 The phase limit of the specification is 90 deg within 10 deg, and the capacitance limit 500 pF
-within 15%. The offset after trim must stay under 40 nA. The loop's margin is the lowest over two
+within 15%. The offset after trim must stay under 40 nA. The supply rejection is the port's
+short-circuit current per volt of supply ripple against w Ceq, the current that 500 pF itself
+carries per volt, with the bench's 10 kohm source taken out; 30 dB is the project's row. The DAC
+row gives the lowest node and the highest above VDD over every node of the DAC and ramps of 0.1,
+1, 10 and 100 us, against -100 mV and +100 mV. The loop's margin is the lowest over two
 break points, the port driven through 1 kohm, 10 kohm or by a current, each with 0 and 2 pF, and
 calibration mode. The worst case is a current-driven port with 2 pF.
 
@@ -113,6 +129,15 @@ The multiplication holds up to about 1 MHz. Above that OTA1 and OTA2 run out of 
 turns resistive and then inductive, and the damping network sets its impedance near the loop's
 crossover. The offset-cancellation loop that cedcap serves has its corner in the tens of kHz, a
 decade and more below.
+
+.. image:: figures/supply_rejection.png
+
+Below the filter's corner (120 to 670 Hz) half the supply ripple still reaches X, and the port
+carries it like a signal across 500 pF. Above the corner the rejection rises by 20 dB a decade.
+The supply's own path to the port, mostly through OTA2, carries about 0.5 nA/mV at low frequency
+and 1.5 to 1.9 nA/mV at 200 kHz (``direct_na_per_mv``). Near 100 kHz it cancels what is left from
+X, which makes the peak, and above that it sets the rejection. At fast that path and the filter's
+higher corner set the 33 dB at 20 kHz.
 
 .. image:: figures/loop.png
 
@@ -129,9 +154,17 @@ external loop. Each of the 8 bits, MSB first, resets the sense node and its 2 pF
 mid-supply buffer for 4 cycles, releases both for 32 cycles and strobes the comparator. DONE rises
 330 cycles (33 us at 10 MHz) after RST falls, and the DAC then holds its code until the next reset.
 
-When DONE rises the core is connected to the port again. A port that the external loop has pushed
-towards a rail during calibration then meets a capacitor charged to VDD/2, so the loop sees the
-charge step of 500 pF over that difference, about 300 pC for 0.6 V.
+When DONE rises the core is connected to the port again and the bypass of QUIET's filter opens. A
+port that the external loop has pushed towards a rail during calibration then meets a capacitor
+charged to VDD/2, so the loop sees the charge step of 500 pF over that difference, about 300 pC
+for 0.6 V.
+
+During calibration QUIET sits on the divider through the bypass. When the bypass opens, its
+charge steps QUIET by 0.3 to 0.5 mV, and from then on the gate leakage of OTA1's input (2 pA at
+slow to 19 pA at fast) moves QUIET by that current times the pseudo-resistor, about 1 mV. Both
+settle with the filter's time constant of 0.2 to 1.3 ms, and X carries them onto the port, which
+the trim does not see: 0.9 nA at tt and 3.2 nA at fast in the microseconds after DONE that the
+cal bench reads (cal bench with QUIET saved, schematic).
 
 Model and yield projection
 --------------------------
@@ -146,7 +179,7 @@ held to the transistors' within 3% at every corner in CI.
 Model against transistors      tt        slow      fast
 =============================  ========  ========  ========
 Model Ceq at 100 kHz (pF)      500.4     544.4     445.3
-Error against the ac bench     +0.05%    +0.21%    -0.09%
+Error against the ac bench     +0.07%    +0.32%    -0.04%
 =============================  ========  ========  ========
 
 The model bench itself prints ``yield_pct``, the share of 10,000 draws (fixed seed) with Ceq
@@ -166,13 +199,15 @@ Offset after trim at most 40 nA                 100% (worst 17.6 nA)
 ==============================================  ===========
 
 Ceq is centred on its spread: k's mismatch sigma is larger at slow (1.93%) than at fast with
-1.08 V (1.34%), so the slow corner, at 543.3 pF, keeps 31.7 pF to the upper limit and fast with
-1.08 V, at 440.7 pF, 15.7 pF to the lower, about four and three and a half sigmas of the 30
-transistor samples at each (7.9 and 4.55 pF). Those samples stay within 528.1 to 554.6 pF at slow
-and 430.9 to 448.3 pF at fast with 1.08 V, and CI judges both. The 450 to 550 pF window is not
+1.08 V (1.34%), so the slow corner, at 542.6 pF, keeps 32.4 pF to the upper limit and fast with
+1.08 V, at 440.7 pF, 15.7 pF to the lower, about 3.3 and 2.9 sigmas of the 30 transistor samples
+at each (9.7 and 5.5 pF). Those samples stay within 521.1 to 565.7 pF at slow and 430.0 to
+456.9 pF at fast with 1.08 V, and CI judges both. The quiet reference and the DAC's holds added
+devices ahead of OTA2 and the core in the netlist, so these samples are other draws than those
+of earlier runs. The 450 to 550 pF window is not
 a limit; the share in it shows how much of the 15% the corners use. On the offset, the model and
-the transistors agree on the scale: the 30 transistor samples at slow end at 0.77 to 16.5 nA
-after trim, and the model's worst of 10,000 draws is 17.6 nA. The model's nominal offset after
+the transistors agree on the scale: the 30 transistor samples at slow end at 0.01 to 21.4 nA
+after trim, and the model's worst of 10,000 draws (the run of 47c1d3d) is 17.6 nA. The model's nominal offset after
 trim is lower than the transistors' because it leaves out the VRST error and the charge
 injection of the reset switches.
 
@@ -202,14 +237,15 @@ shorted and LVS leaves out.
 The whole block's area is not known until the rest is drawn. The MIM capacitors
 alone (core, C_d, sense and reference, OTA2's 5 pF, OTA1's Miller capacitor) come to about
 0.044 mm2, of which C_d takes 0.034 mm2: it is sized for the loop's margin at fast and, with R,
-to centre Ceq (doc/failures.rst).
+to centre Ceq (doc/failures.rst). The vmid block's two (2 pF on VMID and 4 pF on QUIET) add
+0.004 mm2.
 
 Limits of the design
 --------------------
 
 * k moves with A_vf: it is 88.5 at tt, 87.7 at slow, 87.2 at fast and 86.2 at fast with 1.08 V,
   where the follower's load, cascode and follower run out of headroom and A_vf falls to 0.950.
-  The capacitance keeps 31.7 pF inside the limit at slow and 15.7 pF at fast with 1.08 V.
+  The capacitance keeps 32.4 pF inside the limit at slow and 15.7 pF at fast with 1.08 V.
 * The devices that set k do not all keep 100 mV over VDSAT: the headroom bench's smallest margin
   is -92 mV at tt, -64 mV at slow, -181 mV at fast and -179 mV at fast with 1.08 V, in the
   output mirror and its input cascode (signoff/pending).
@@ -217,7 +253,13 @@ Limits of the design
   and mirror cost OTA2's bandwidth and OTA1's loop margin.
 * The trim corrects the offset at start-up only. DC current drawn from X reaches the port as
   k I_X after the trim, up to 4.5 nA at fast, hot and 1.08 V.
-* During the supply ramp the trim DAC's internal source nodes are pulled below VSS while the long
-  sources' channels form. A thick-oxide clamp on each node holds them above -0.6 V at slow (cal
-  bench, schematic), which leaves about 1.6 V across the steering switches' gate oxide at 1.08 V
-  for a few hundred nanoseconds once per start-up. The swing was not measured at fast.
+* The trim DAC's source nodes are held by RST during the supply ramp, while the long sources'
+  channels form. RST must therefore be high from the start of the ramp, as the reset pin's
+  description asks, and stay high at least 12 us after VDD is up so that the DAC's gate line and
+  QUIET settle before calibration. A start-up without RST has not been simulated.
+* The supply's own path to the port, mostly through OTA2's PMOS copies and output mirror, carries
+  about 0.5 nA/mV at low frequency and rises to about 1.5 to 1.9 nA/mV at 200 kHz. It sets the
+  rejection at fast near 20 kHz, and it is over the 1 nA/mV that the plan allots it
+  (signoff/pending).
+* After the hand-over, QUIET's settling adds up to 3.2 nA at fast to the trimmed offset for a few
+  tenths of a millisecond (Calibration, above).

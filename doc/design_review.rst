@@ -44,10 +44,13 @@ First review
      - R shorted by S_R in calibration, separate VRST buffer, REF on a matched 2 pF capacitor
        reset and released with OUT.
      - vmid bench, DAC at full scale so SENSE runs to each rail before each reset: VMID moves by
-       at most 5 mV, X by at most 0.13 mV at release, and VRST overshoots by 4.0 to 9.7% at the
-       corners (CI) and 1.2 to 11.0% at the crossings, under the 15% row. VRST sits 29 to 66 mV
-       off VMID at release while the full-scale DAC current flows into it, common to both
-       comparator inputs.
+       at most 4.9 mV and VRST overshoots by 5.0 to 10.2% at the corners (CI), under the 15%
+       row; the crossings (1.2 to 11.0%) predate the quiet reference. X moves by up to 6.7 mV at
+       release at fast, since in calibration it follows the divider through QUIET's bypass, which
+       the VMID buffer's input disturbs (0.13 mV when X still followed VMID); with R shorted and
+       the core held at zero volts that reaches neither R nor the core. VRST sits 31 to 44 mV off
+       VMID at release while the full-scale DAC current flows into it, common to both comparator
+       inputs.
    * - 4
      - A port pushed to a rail during calibration leaks through the open S_core into X.
      - high
@@ -203,9 +206,37 @@ Figures are from the CI run that the README names, OTA2 extracted, unless a row 
        14,407 um2. Still open (signoff/pending): the 100 mV headroom of every device in k's path,
        k within 1.5% at fast with 1.08 V (-2.6%), and k's sigma of 1.0% (1.93% at slow); the
        attempts are in doc/failures.rst.
-     - ac rows ceq_mismatch_slow and ceq_mismatch_fast_low_supply, 30 samples each: 528.1 to
-       554.6 pF at slow and 430.9 to 448.3 pF at fast with 1.08 V, all inside 425 to 575 pF.
+     - ac rows ceq_mismatch_slow and ceq_mismatch_fast_low_supply, 30 samples each: 521.1 to
+       565.7 pF at slow and 430.0 to 456.9 pF at fast with 1.08 V, all inside 425 to 575 pF.
        model rows model_yield and model_yield_fast_low_supply: yield_pct 99.84% at slow, 100% at
        fast, 99.96% at fast with 1.08 V (limit 99.7%). headroom rows ota2_headroom and
        ota2_headroom_fast_low_supply: -92 mV at tt, -64 mV at slow, -181 mV at fast, -179 mV at
-       fast with 1.08 V (limit 100 mV, open). loop: 56.7 deg or more at the corners.
+       fast with 1.08 V (limit 100 mV, open). loop: 56.6 deg or more at the corners.
+   * - 14
+     - VMID, a divider at VDD/2, sets X, the core's plate opposite the port, through OTA1, so half
+       the supply ripple reached X and the port carried it like a signal, 6.5 dB under w Ceq
+       across the band (the psrr bench on the planted fault that restores that wiring).
+     - high
+     - OTA1 takes QUIET, the divider filtered into 4 pF through a replica-biased pseudo-resistor
+       (corner 120 to 670 Hz), bypassed while RST and calibration run and opened by DONE. The
+       switches' middle nodes and the VRST buffer keep the buffered VMID. The supply's own path
+       through OTA2, 1.5 to 1.9 nA/mV at 200 kHz, is over the 1 nA/mV aimed at and stays in
+       signoff/pending for OTA2's next redraw.
+     - psrr bench, row supply_rejection (at least 30 dB, project): 37.3 dB at tt, 41.3 dB at
+       slow and 33.0 dB at fast, the lowest from 20 to 200 kHz of w Ceq over the port's
+       short-circuit ripple current; the planted fault that puts OTA1 back on VMID reads 6.5 dB
+       and is caught. cal rows: DONE at 330 cycles, 0.01 to 21.4 nA after trim over the 30 slow
+       samples.
+   * - 15
+     - At every start-up the DAC's source nodes were driven below VSS, and nine thick-oxide
+       clamps held them near -0.55 V, checked at slow only.
+     - medium
+     - The clamps are gone. While RST is high the code is 128, and thick-oxide holds tie the
+       dumped nodes to VSS and those of bit 7 and the half unit to OUT; their gate line falls
+       through a current-limited pull-down so that their release does not push the small nodes
+       under VSS. The start-up detector's cascode, whose mid-node rose over VDD on fast ramps,
+       is gone.
+     - dac_startup bench, rows dac_startup_low and dac_startup_high (project, -100 mV and
+       +100 mV): the lowest node -36, -86 and -34 mV and the highest 18, 14 and 22 mV above VDD
+       at tt, slow and fast over ramps of 0.1, 1, 10 and 100 us. dac bench at fast (outside
+       CI): DNL 0.024 LSB and output conductance 0.091 uS, as before the change.

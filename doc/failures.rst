@@ -325,7 +325,9 @@ Leakage of the quiet node at the hand-over
    input is the only gate on QUIET (2 to 19 pA from slow to fast) and the capacitor is 4 pF, so
    the estimate is 0.3 to 2.3 nA from slow to fast, a ramp that lasts 0.2 to 1.3 ms. These
    leakage figures are from operating points of decks outside the project, built on the ac
-   bench. A cal run at tt and at fast with QUIET saved read the ramp as 0.7 and 2.4 nA.
+   bench. A cal run with QUIET saved read the ramp as 0.7 nA at tt and 2.4 nA at fast with the
+   first, 90 um pseudo-resistor, and 0.9 and 3.2 nA with the 10 um one below, whose shorter time
+   constant also passes the bypass's own step at opening (0.3 to 0.5 mV) faster.
 
 Operating point lost with a long pseudo-resistor
    The pseudo-resistor was first 90 um long, 0.5 to 2.8 Gohm, for a corner of 14 to 78 Hz. A
