@@ -42,6 +42,7 @@ xbhalf half halfin vdd 0 sg13g2_buf_1
 * OUT held through 100 ohm, the current into Vhold is the current the DAC sources
 Rhold hold out 100
 Cwire out 0 20f
+* RST low throughout, since the start-up bench covers the reset holds
 xbrst rst 0 vdd 0 sg13g2_buf_1
 xdut vdd 0 ib d7 d6 d5 d4 d3 d2 d1 d0 half rst out dac
 

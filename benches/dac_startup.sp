@@ -38,7 +38,8 @@ xdut vdd 0 ib d7 d6 d5 d4 d3 d2 d1 d0 half rst out dac
 .save v(vdd) v(ib) v(xdut.gate) v(xdut.detect) v(xdut.help) v(xdut.biasmid) v(xdut.refmid)
 + v(xdut.helpmid) v(xdut.sinkmid) v(xdut.nodehalf) v(xdut.node7) v(xdut.node6)
 + v(xdut.node5) v(xdut.node4) v(xdut.node3) v(xdut.node2) v(xdut.node1) v(xdut.node0)
-+ v(xdut.db7) v(xdut.db6) v(xdut.db5) v(xdut.db4) v(xdut.db3) v(xdut.db2) v(xdut.db1) v(xdut.db0) v(xdut.halfb) v(xdut.rstb) v(xdut.rsth) v(xdut.holdmid)
++ v(xdut.db7) v(xdut.db6) v(xdut.db5) v(xdut.db4) v(xdut.db3) v(xdut.db2) v(xdut.db1) v(xdut.db0)
++ v(xdut.halfb) v(xdut.rstb) v(xdut.rsth) v(xdut.holdmid)
 
 .control
 set num_threads=1

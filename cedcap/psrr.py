@@ -1,6 +1,4 @@
 """Post script of the psrr bench: supply ripple at the port against what the port's capacitance carries."""
-import math
-
 import numpy as np
 
 from . import measure

@@ -380,8 +380,8 @@ Source nodes below VSS during the supply ramp
      during reset with 0.15u/2u holds and 44 uA with short ones.
    * Thick-oxide holds of 1u driven straight by RST pulled NODE0 to -0.30 V when released,
      because their gate charge lands on a node that only 23 nA recharges; 0.3u holds still gave
-     -0.17 V. RST now reaches the holds through a pull-down limited to about 0.2 uA from IB, so
-     they release over about 150 ns. The first such driver, a long NMOS, coupled the inverter's
+     -0.17 V. RST now reaches the holds through a pull-down limited by a 0.15u/4u device from IB,
+     so they release in 50 to 85 ns (90 to 10%). The first such driver, a long NMOS, coupled the inverter's
      edge onto the hold line 0.55 V over VDD through its own gate.
    * 0.3u holds were too weak at slow, -40 C, while VDD passes 0.5 V on the 100 us ramp, where the
      start-up aid pulls the gate line down: NODE5 fell to -129 mV. The holds are 2u.

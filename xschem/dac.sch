@@ -640,8 +640,8 @@ C {devices/lab_pin.sym} 4500 -330 0 1 {name=lholdHALFg sig_type=std_logic lab=RS
 T {reset drive} 4780 -420 0 0 0.25 0.25 {}
 T {MRSTINVP 1u/0.13u, MRSTINVN 0.5u/0.13u} 4780 -402 0 0 0.25 0.25 {}
 T {MHOLDDRVP 0.5u/0.13u, MHOLDDRVN 0.5u/0.13u} 4780 -384 0 0 0.25 0.25 {}
-T {MHOLDSINK 0.15u/4u, about 0.2 uA from IB: RSTH} 4780 -366 0 0 0.25 0.25 {}
-T {falls over about 150 ns, so the holds' gate charge} 4780 -348 0 0 0.25 0.25 {}
+T {MHOLDSINK 0.15u/4u from IB: RSTH falls in} 4780 -366 0 0 0.25 0.25 {}
+T {50 to 85 ns (90 to 10%), so the holds' gate charge} 4780 -348 0 0 0.25 0.25 {}
 T {does not pull the small nodes under VSS on release} 4780 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -260 0 0 {name=MRSTINVP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
 C {devices/lab_pin.sym} 4820 -260 0 0 {name=lrstinvpb sig_type=std_logic lab=VDD}
