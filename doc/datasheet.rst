@@ -24,7 +24,8 @@ through OTA2 and the port stable however the port is driven.
 X is the core's plate opposite the port, so anything that moves X reaches the port multiplied, like
 a signal. OTA1 therefore holds X at QUIET, which is VDD/2 from a resistive divider filtered into
 4 pF through a pseudo-resistor: a 0.15u/10u PMOS whose gate is biased by a replica carrying about
-30 nA from IB, 60 to 330 Mohm from fast to slow, so the filter's corner sits at 120 to 670 Hz. A
+30 nA from IB, 60 to 330 Mohm from fast to slow, so the filter's corner sits at 120 to 670 Hz
+(ac runs of the vmid block alone, schematic, outside CI). A
 plain divider would put half the supply ripple on X, and the port would then look like a
 capacitor to VDD/2 rather than to ground. While RST is high and during calibration a transmission
 gate bypasses the pseudo-resistor, so QUIET follows the divider within microseconds of power-up,
@@ -161,7 +162,7 @@ for 0.6 V.
 
 During calibration QUIET sits on the divider through the bypass. When the bypass opens, its
 charge steps QUIET by 0.3 to 0.5 mV, and from then on the gate leakage of OTA1's input (2 pA at
-slow to 19 pA at fast) moves QUIET by that current times the pseudo-resistor, about 1 mV. Both
+slow to 19 pA at fast, from operating points outside CI) moves QUIET by that current times the pseudo-resistor, about 1 mV. Both
 settle with the filter's time constant of 0.2 to 1.3 ms, and X carries them onto the port, which
 the trim does not see: 0.9 nA at tt and 3.2 nA at fast in the microseconds after DONE that the
 cal bench reads (cal bench with QUIET saved, schematic).
