@@ -55,16 +55,21 @@ op
 let ix_na = i(Vix) * 1e9
 echo "ix_na = $&ix_na"
 
+* Gain-bandwidth is the DC gain times the -3 dB frequency. The 0 dB crossing is printed beside
+* it, and lies above it wherever the nulling zero lifts the gain near crossover.
 ac dec 40 1 1G
 meas ac adc find vdb(out) at=1
+meas ac f3db when vdb(out)=adc-3 fall=1
 meas ac ugf when vdb(out)=0
 let ph = cph(out)
 meas ac phase find ph at=ugf
 let gain_db = adc
-let gbw_mhz = ugf/1e6
+let gbw_mhz = 10^(adc/20)*f3db/1e6
+let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phase*180/pi
 echo "gain_db = $&gain_db"
 echo "gbw_mhz = $&gbw_mhz"
+echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -160,9 +160,10 @@ let ix = i(vix)
 echo "value ix = $&ix"
 ac dec 40 1 1G
 meas ac adc find vdb(out) at=1
-meas ac ugf when vdb(out)=0
+meas ac f3db when vdb(out)=adc-3 fall=1
+let gbw = 10^(adc/20)*f3db
 echo "value gain_db = $&adc"
-echo "value gbw_hz = $&ugf"
+echo "value gbw_hz = $&gbw"
 .endc
 .end
 """
