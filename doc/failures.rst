@@ -170,8 +170,35 @@ Gain 53 dB
 
 Negative phase margin at slow
    The rhigh nulling resistor is about 1.7 times larger at slow than at fast, while 1/gm of the
-   second stage falls when cold, and an 8 um resistor put the zero below the GBW at slow. It is now
-   3.5 squares, about 5 kohm at tt.
+   second stage falls when cold, and an 8 um resistor put the zero below the GBW at slow. It was
+   then cut to 3.5 squares, and later replaced by rppd (gain-bandwidth under 40 MHz, below).
+
+Gain-bandwidth read at the 0 dB crossing
+   The ota1 bench printed the frequency where the gain crosses 0 dB as the gain-bandwidth. At slow
+   the rhigh nulling zero fell to about 60 MHz and lifted the gain near crossover, so the crossing
+   (50.6 MHz) lay 34% above the gain-bandwidth, 37.6 MHz against the specification's 40 MHz. The
+   model bench took the same crossing for its single-pole OTA1. Both now take the DC gain times
+   the -3 dB frequency, and the ota1 bench prints the crossing beside it as ugf_mhz.
+
+Gain-bandwidth under 40 MHz, and the loop's margin
+   OTA1's loop through OTA2, the port and the core (the OUT probe) holds X through OTA1, so its
+   gain near its 25 MHz crossover follows OTA1's gain-bandwidth. With the MIM at bcs that is 1.2
+   times the slow figure, and every MHz gained at slow cost about 1 deg at ss devices with bcs
+   passives, the lowest crossing (51.7 deg before). Four attempts missed it (loop bench at the
+   corners and crossings, schematic, OTA2 extracted). A tail 1.25 times the diode gave 45.4 MHz,
+   but OTA1 as a follower in calibration mode fell to 44.7 deg there. Tail and sink 1.25 times
+   gave 46.4 deg at the OUT probe. A 10% smaller Miller capacitor with a 1.5 times sink gave
+   41.4 MHz and 49.6 deg. Longer nulling resistors, for lead at 25 MHz, lifted the follower's gain
+   into the poles near 120 MHz and took it to 24 to 49 deg at ff, bcs, 1.32 V, -40 C. The pair's
+   own pole set the trade. It now runs at 15 uA in 0.75 um devices, so its fT is higher and the
+   Miller capacitor can grow to 0.59 pF, the second stage carries 60 uA, and the nulling resistor
+   is rppd, whose corners and temperature move the zero by 1.2 times where rhigh moved it by 2.2.
+   That gives 41.8 MHz at slow and 51.2 deg at the lowest crossing, for 27 uA more at tt.
+   Five of the 23 variants lost the loop bench's operating point at ss devices with bcs passives,
+   as in "Operating point lost with a long pseudo-resistor" below: ngspice fell back to a
+   transient operating point that left QUIET near 0 V, and the post found no unity crossing. One
+   of them also stopped the ota1 bench's transient at fast. The sizes adopted converge at every
+   corner and crossing, but how close they are to losing it again is not known.
 
 Comparator
 ----------

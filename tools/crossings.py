@@ -21,7 +21,7 @@ CROSSINGS = {
 BENCHES = [
     ("bias, core, damping", "ac", ["ceq_pf", "phase_min_deg", "phase_max_deg", "gport_us"]),
     ("OTA1 loop", "loop", ["pm_deg"]),
-    ("ota1", "ota1", ["gain_db", "gbw_mhz", "pm_deg", "idd_ua", "ix_na"]),
+    ("ota1", "ota1", ["gain_db", "gbw_mhz", "ugf_mhz", "pm_deg", "idd_ua", "ix_na"]),
     ("ota2", "ota2", ["gm_us", "avf", "k", "overshoot_pct", "gout_us", "ix_na"]),
     ("ota2 headroom", "headroom", ["headroom_mv"]),
     ("vmid", "vmid", ["overshoot_pct", "vrst_release_mv", "x_release_mv"]),
