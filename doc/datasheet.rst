@@ -82,11 +82,11 @@ the offsets and at tt, slow and fast with 1.08 V for the capacitance.
 ===========================================  ======  ======  ======  ========  =================
 Parameter                                    Min     Typ     Max     Unit      Source
 ===========================================  ======  ======  ======  ========  =================
-Equivalent capacitance at 100 kHz            445.5   500.0   542.6   pF        ac, 3 corners
+Equivalent capacitance at 100 kHz            445.4   499.9   542.5   pF        ac, 3 corners
 Equivalent capacitance, fast at 1.08 V       440.7                   pF        ac
-Equivalent capacitance, samples at tt        486.2           520.1   pF        ac, 30 samples
-Equivalent capacitance, samples at slow      521.1           565.7   pF        ac, 30 samples
-Equivalent capacitance, samples, fast 1.08V  430.0           456.9   pF        ac, 30 samples
+Equivalent capacitance, samples at tt        486.1           520.0   pF        ac, 30 samples
+Equivalent capacitance, samples at slow      521.1           565.5   pF        ac, 30 samples
+Equivalent capacitance, samples, fast 1.08V  429.9           456.8   pF        ac, 30 samples
 Admittance phase, 20 kHz to 200 kHz          83.3            89.2    deg       ac, 3 corners
 Port conductance near DC                     0.44    0.67    0.67    uS        ac, 3 corners
 Supply rejection, 20 kHz to 200 kHz          33.0    37.3    41.3    dB        psrr, 3 corners
@@ -94,13 +94,13 @@ Multiplication factor k                      86.2    88.5    88.5              o
 OTA2 follower gain A_vf                      0.950   0.972   0.976             ota2, model
 k mismatch sigma, 30 samples                 1.34    1.51    1.93    %         model
 Projected Ceq yield, 425 to 575 pF           99.84   100     100     %         model
-Port offset current after trim, samples      0.01            21.4    nA        cal, 30 samples
-Port offset current after trim, corners      5.8     15.4    15.4    nA        cal, 3 corners
-Port offset current before trim, samples     0.9             1547    nA        cal, 30 samples
+Port offset current after trim, samples      0.07            20.9    nA        cal, 30 samples
+Port offset current after trim, corners      5.7     15.4    15.4    nA        cal, 3 corners
+Port offset current before trim, samples     1.3             1546    nA        cal, 30 samples
 Calibration time                                     330             cycles    cal, 3 corners
-Supply current after calibration             204     242     271     uA        cal, 3 corners
-OTA1 loop phase margin, worst port case      56.6    61.2    61.2    deg       loop, 3 corners
-Port noise current at 100 kHz (estimate)     26.5    34.8    43.9    pA/rtHz   noise, 3 corners
+Supply current after calibration             228     269     299     uA        cal, 3 corners
+OTA1 loop phase margin, worst port case      57.9    60.7    60.7    deg       loop, 3 corners
+Port noise current at 100 kHz (estimate)     25.9    34.2    43.4    pA/rtHz   noise, 3 corners
 DAC nodes on supply ramps, 0.1 to 100 us     -86             +22     mV        dac_startup, 3 corners
 ===========================================  ======  ======  ======  ========  =================
 
@@ -179,8 +179,8 @@ held to the transistors' within 3% at every corner in CI.
 =============================  ========  ========  ========
 Model against transistors      tt        slow      fast
 =============================  ========  ========  ========
-Model Ceq at 100 kHz (pF)      500.4     544.4     445.3
-Error against the ac bench     +0.07%    +0.32%    -0.04%
+Model Ceq at 100 kHz (pF)      500.3     544.6     445.3
+Error against the ac bench     +0.08%    +0.39%    -0.04%
 =============================  ========  ========  ========
 
 The model bench itself prints ``yield_pct``, the share of 10,000 draws (fixed seed) with Ceq
@@ -200,14 +200,14 @@ Offset after trim at most 40 nA                 100% (worst 17.6 nA)
 ==============================================  ===========
 
 Ceq is centred on its spread: k's mismatch sigma is larger at slow (1.93%) than at fast with
-1.08 V (1.34%), so the slow corner, at 542.6 pF, keeps 32.4 pF to the upper limit and fast with
-1.08 V, at 440.7 pF, 15.7 pF to the lower, about 3.3 and 2.9 sigmas of the 30 transistor samples
-at each (9.7 and 5.5 pF). Those samples stay within 521.1 to 565.7 pF at slow and 430.0 to
-456.9 pF at fast with 1.08 V, and CI judges both. The quiet reference and the DAC's holds added
+1.08 V (1.34%), so the slow corner, at 542.5 pF, keeps 32.5 pF to the upper limit and fast with
+1.08 V, at 440.7 pF, 15.7 pF to the lower, about 3.3 and 2.8 sigmas of the 30 transistor samples
+at each (9.7 and 5.5 pF). Those samples stay within 521.1 to 565.5 pF at slow and 429.9 to
+456.8 pF at fast with 1.08 V, and CI judges both. The quiet reference and the DAC's holds added
 devices ahead of OTA2 and the core in the netlist, so these samples are other draws than those
 of earlier runs. The 450 to 550 pF window is not
 a limit; the share in it shows how much of the 15% the corners use. On the offset, the model and
-the transistors agree on the scale: the 30 transistor samples at slow end at 0.01 to 21.4 nA
+the transistors agree on the scale: the 30 transistor samples at slow end at 0.07 to 20.9 nA
 after trim, and the model's worst of 10,000 draws (the run of 47c1d3d) is 17.6 nA. The model's nominal offset after
 trim is lower than the transistors' because it leaves out the VRST error and the charge
 injection of the reset switches.
@@ -246,14 +246,14 @@ Limits of the design
 
 * k moves with A_vf: it is 88.5 at tt, 87.7 at slow, 87.2 at fast and 86.2 at fast with 1.08 V,
   where the follower's load, cascode and follower run out of headroom and A_vf falls to 0.950.
-  The capacitance keeps 32.4 pF inside the limit at slow and 15.7 pF at fast with 1.08 V.
+  The capacitance keeps 32.5 pF inside the limit at slow and 15.7 pF at fast with 1.08 V.
 * The devices that set k do not all keep 100 mV over VDSAT: the headroom bench's smallest margin
   is -92 mV at tt, -64 mV at slow, -181 mV at fast and -179 mV at fast with 1.08 V, in the
   output mirror and its input cascode (signoff/pending).
 * k's mismatch sigma is 1.34 to 1.93%, above the 1.0% aimed at (signoff/pending); larger copies
   and mirror cost OTA2's bandwidth and OTA1's loop margin.
 * The trim corrects the offset at start-up only. DC current drawn from X reaches the port as
-  k I_X after the trim, up to 4.5 nA at fast, hot and 1.08 V.
+  k I_X after the trim, up to 4.9 nA at fast (ota1, ota2 and sw benches).
 * The trim DAC's source nodes are held by RST during the supply ramp, while the long sources'
   channels form. RST must therefore be high from the start of the ramp, as the reset pin's
   description asks, and stay high at least 12 us after VDD is up so that the DAC's gate line and

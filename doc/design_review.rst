@@ -44,8 +44,8 @@ First review
      - R shorted by S_R in calibration, separate VRST buffer, REF on a matched 2 pF capacitor
        reset and released with OUT.
      - vmid bench, DAC at full scale so SENSE runs to each rail before each reset: VMID moves by
-       at most 4.9 mV and VRST overshoots by 5.0 to 10.2% at the corners (CI), under the 15%
-       row; the crossings (1.2 to 11.0%) predate the quiet reference. X moves by up to 6.7 mV at
+       at most 4.9 mV and VRST overshoots by 5.0 to 10.2% at the corners (CI) and 1.9 to 11.1%
+       at the crossings, under the 15% row. X moves by up to 6.7 mV at
        release at fast, since in calibration it follows the divider through QUIET's bypass, which
        the VMID buffer's input disturbs (0.13 mV when X still followed VMID); with R shorted and
        the core held at zero volts that reaches neither R nor the core. VRST sits 31 to 44 mV off
@@ -69,12 +69,12 @@ First review
      - dac bench DNL 0.01 to 0.04 LSB (nominal, no mismatch run). noise bench in calibration mode:
        20 pA/rtHz into the sense node at tt, so about 8 nA rms over the 32-cycle window, an
        estimate from .noise (ngspice's transient is noiseless). cal bench at slow over 30 samples
-       in CI: 0.38 to 16.3 nA after trim, 13 to 1533 nA before.
+       in CI: 0.07 to 20.9 nA after trim, 1.3 to 1546 nA before.
    * - 7
      - S_short's leakage appears at the port multiplied by 1 + k.
      - medium
      - S_short small and long.
-     - sw bench at fast: about 2 fS across S_short, 0.2 pS at the port. ac bench gport_us 0.58 at
+     - sw bench at fast: about 2 fS across S_short, 0.2 pS at the port. ac bench gport_us 0.66 at
        fast in CI.
    * - 8
      - The cal bench with a 10 kohm port needs about 90 us, so CI would run too long.
@@ -138,16 +138,16 @@ Loop figures are from the loop bench with OTA2 extracted and the other blocks on
        finding 13), from PORT to VSS. The
        loop bench breaks the loop at O1 and again between OTA2's output and OUT, and its margin
        is the lowest over both probes, seven port cases and every unity crossing.
-     - loop bench in CI, worst case over both probes: 61.6 deg at tt, 60.2 deg at slow, 56.7 deg
-       at fast, each with a current-driven port and 2 pF. At the crossings it is 52.2 deg or more
+     - loop bench in CI, worst case over both probes: 60.7 deg at tt, 57.9 deg at slow, 58.3 deg
+       at fast, each with a current-driven port and 2 pF. At the crossings it is 51.2 deg or more
        (doc/crossings.rst).
    * - 10
      - DC current drawn from X reaches the port as k I_X after the trim, which never sees it.
      - medium
      - k I_X is a line of the trimmed-offset budget, held under 5 nA.
      - ota1, ota2 and sw benches print their current into X (ix_na).
-       With their magnitudes added, k I_X is 0.96 nA at tt, 0.37 nA at slow, 4.6 nA at fast and
-       4.2 nA at fast, hot and 1.08 V (doc/crossings.rst). The cal bench reads the offset after
+       With their magnitudes added, k I_X is 1.05 nA at tt, 0.41 nA at slow, 4.85 nA at fast
+       (``sim`` of each bench) and 4.5 nA at fast, hot and 1.08 V (doc/crossings.rst). The cal bench reads the offset after
        trim in normal mode, so it contains this term.
    * - 11
      - Shorter records alone cannot bring CI under 40 minutes.
@@ -207,11 +207,11 @@ Figures are from the CI run that the README names, OTA2 extracted, unless a row 
        k within 1.5% at fast with 1.08 V (-2.6%), and k's sigma of 1.0% (1.93% at slow); the
        attempts are in doc/failures.rst.
      - ac rows ceq_mismatch_slow and ceq_mismatch_fast_low_supply, 30 samples each: 521.1 to
-       565.7 pF at slow and 430.0 to 456.9 pF at fast with 1.08 V, all inside 425 to 575 pF.
+       565.5 pF at slow and 429.9 to 456.8 pF at fast with 1.08 V, all inside 425 to 575 pF.
        model rows model_yield and model_yield_fast_low_supply: yield_pct 99.84% at slow, 100% at
        fast, 99.96% at fast with 1.08 V (limit 99.7%). headroom rows ota2_headroom and
        ota2_headroom_fast_low_supply: -92 mV at tt, -64 mV at slow, -181 mV at fast, -179 mV at
-       fast with 1.08 V (limit 100 mV, open). loop: 56.6 deg or more at the corners.
+       fast with 1.08 V (limit 100 mV, open). loop: 57.9 deg or more at the corners.
    * - 14
      - VMID, a divider at VDD/2, sets X, the core's plate opposite the port, through OTA1, so half
        the supply ripple reached X and the port carried it like a signal, 6.5 dB under w Ceq
@@ -225,7 +225,7 @@ Figures are from the CI run that the README names, OTA2 extracted, unless a row 
      - psrr bench, row supply_rejection (at least 30 dB, project): 37.3 dB at tt, 41.3 dB at
        slow and 33.0 dB at fast, the lowest from 20 to 200 kHz of w Ceq over the port's
        short-circuit ripple current; the planted fault that puts OTA1 back on VMID reads 6.5 dB
-       and is caught. cal rows: DONE at 330 cycles, 0.01 to 21.4 nA after trim over the 30 slow
+       and is caught. cal rows: DONE at 330 cycles, 0.07 to 20.9 nA after trim over the 30 slow
        samples.
    * - 15
      - At every start-up the DAC's source nodes were driven below VSS, and nine thick-oxide
@@ -240,3 +240,21 @@ Figures are from the CI run that the README names, OTA2 extracted, unless a row 
        +100 mV): the lowest node -36, -86 and -34 mV and the highest 18, 14 and 22 mV above VDD
        at tt, slow and fast over ramps of 0.1, 1, 10 and 100 us. dac bench at fast (outside
        CI): DNL 0.024 LSB and output conductance 0.091 uS, as before the change.
+
+Found in the project's own runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - R1
+     - The ota1 bench read the gain-bandwidth at the 0 dB crossing. It was 37.6 MHz at slow.
+     - low
+     - Faster pair, 0.59 pF Miller capacitor, 60 uA second stage, rppd nulling resistor.
+     - ota1_gbw 41.8 MHz at slow (CI), loop at least 51.2 deg.

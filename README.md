@@ -43,35 +43,37 @@ an 8-bit SAR trims the port's offset current.
 
 The datasheet (doc/datasheet.rst) gives every figure, the plots, the model's yield projection and
 the limits of the design. The main rows from `signoff run signoff/cedcap.toml` inside
-`bash .ci/run` on a clean clone of commit 71c25ca are
+`bash .ci/run` on a clean clone of commit 1ef151b are
 below. OTA2 is simulated from its extracted layout and the other blocks from their schematics
 with estimated wire loads, at tt (1.2 V, 27 C), slow (ss, res and cap wcs, 1.08 V, -40 C) and fast
 (ff, bcs, 1.32 V, 85 C).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Ceq at 100 kHz, whole circuit after calibration | 425 to 575 pF | 499.5 | 542.1 | 445.1 |
-| Ceq at 100 kHz, ac bench (fast: also at 1.08 V) | 425 to 575 pF | 500.0 | 542.6 | 445.5, 440.7 |
-| Ceq over 30 mismatch samples (fast at 1.08 V) | 425 to 575 pF | 486.2 to 520.1 | 521.1 to 565.7 | 430.0 to 456.9 |
+| Ceq at 100 kHz, whole circuit after calibration | 425 to 575 pF | 499.4 | 542.0 | 445.0 |
+| Ceq at 100 kHz, ac bench (fast: also at 1.08 V) | 425 to 575 pF | 499.9 | 542.5 | 445.4, 440.7 |
+| Ceq over 30 mismatch samples (fast at 1.08 V) | 425 to 575 pF | 486.1 to 520.0 | 521.1 to 565.5 | 429.9 to 456.8 |
 | Projected Ceq yield, 10,000 draws (model; fast also at 1.08 V) | at least 99.7% (project) | 100 | 99.84 | 100, 99.96 |
 | k = 2 A_vf R / R_k, ota2 bench (fast: also at 1.08 V, model bench) | within 1.5% of tt (project) | 88.47 | 87.67 | 87.23, 86.18 |
 | Admittance phase, 20 to 200 kHz | 80 to 100 deg | 85.7 to 89.0 | 83.3 to 89.0 | 87.3 to 89.2 |
 | Supply rejection, 20 to 200 kHz | at least 30 dB (project) | 37.3 | 41.3 | 33.0 |
-| OTA1 loop phase margin, worst port case | at least 50 deg | 61.2 | 59.6 | 56.6 |
+| OTA1 gain-bandwidth, DC gain times the -3 dB frequency (tt and fast: model bench) | at least 40 MHz at slow | 39.5 | 41.8 | 38.3 |
+| OTA1 loop phase margin, worst port case | at least 50 deg | 60.7 | 57.9 | 58.3 |
 | Headroom of OTA2's devices in k's path | at least 100 mV (project, open) | -92 | -64 | -181 |
-| Port offset after trim, 30 samples | at most 40 nA | | 0.01 to 21.4 | |
+| Port offset after trim, port at VDD/2, 30 samples | at most 40 nA | | 0.07 to 20.9 | |
 | Calibration time | at most 400 cycles | 330 | 330 | 330 |
 | Trim DAC nodes on supply ramps of 0.1 to 100 us | -100 mV to VDD + 100 mV (project) | -36, +18 | -86, +14 | -34, +22 |
-| Supply current | at most 300 uA at tt | 242 | 204 | 271 |
-| Model Ceq against the transistors (model) | within 3% | +0.07% | +0.32% | -0.04% |
+| Supply current | at most 300 uA at tt | 269 | 228 | 299 |
+| Model Ceq against the transistors (model) | within 3% | +0.08% | +0.39% | -0.04% |
 | Logic bench failures, flow slack slow and fast, route violations | 0, at least 0, 0 | 0, 0.41 ns, 0.14 ns, 0 | | |
 
 That run ended SIGNOFF PASS for ota2.toml and SIGNOFF OPEN for cedcap.toml: every row passed
 except the two headroom rows, which are on signoff/pending with their figures, and all four
-planted faults were caught. The clone lay beside the shared folder, so signoff's lock check
-compared both locked files and passed. The supply rejection and DAC rows are the project's own,
-from the psrr and dac_startup benches; the headroom, k-spread and k-sigma figures are unchanged
-from the run before, since OTA2 is.
+planted faults were caught. The clone lay outside the folder that holds the locked limits, so
+signoff's lock check did not apply in that run. The supply rejection and DAC rows are the
+project's own, from the psrr and dac_startup benches. OTA1's gain-bandwidth row sits at slow
+alone, so its tt and fast figures are the model bench's OTA1 run. The headroom, k-spread and
+k-sigma figures are unchanged from the run before, since OTA2 is.
 
 The OTA2 layout has zero DRC errors in the kit's deck, an LVS match of 85 devices and 14,407 um2
 (115.5 by 124.7 um), and its gm is 456.7 uS at tt on the extracted netlist. R is 30 units and
@@ -103,26 +105,30 @@ SIGNOFF OPEN means that all that failed is on signoff/pending.
 
 ## Run times
 
-Measured on this machine (8 cores), one ngspice thread a run. The last two rows are from the CI
-run named above, the psrr and dac_startup rows from `signoff sim` at one corner while no other run
-was going, and the others from the CI run of c8afa71 and not measured again since. CPU time
+Measured on this machine (8 cores), one ngspice thread a run. The cal, top and last two rows are
+from the CI run named above, the cal and top times from its run folders. The psrr and dac_startup
+rows are from `signoff sim` at one corner while no other run was going, and the others from the
+CI run of c8afa71 and not measured again since. CPU time
 is the user and system time of `bash .ci/run` and its children, from /usr/bin/time.
 
 | Run | Time |
 |---|---|
-| cal, one corner or sample (52.2 us of transient) | about 2 minutes with eight runs at once, 104 CPU-seconds alone at tt |
-| top, one corner (52.5 us of transient) | about 2.5 minutes with eight runs at once |
+| cal, one corner or sample (52.2 us of transient) | about 2.5 minutes with eight runs at once |
+| top, one corner (52.5 us of transient) | about 3.3 minutes with eight runs at once |
 | model bench, one corner | about 1 minute |
 | OpenROAD flow of the logic | about 70 seconds on 2 cores |
 | signoff/ota2.toml (DRC, LVS, extraction, gm at three corners, the layout fault) | under 1 minute |
 | psrr bench, one corner (two ac sweeps) | about 4 seconds |
 | dac_startup bench, one corner (four ramps) | about 9 seconds |
-| spec check of signoff/cedcap.toml, every bench and sample | 840 s wall |
-| whole CI (`bash .ci/run`), 8 cores | 14 min 46 s wall, 98 CPU-minutes |
+| spec check of signoff/cedcap.toml, every bench and sample | 1032 s wall |
+| whole CI (`bash .ci/run`), 8 cores | 18 min 18 s wall, 125 CPU-minutes |
 
 The 33 cal runs (three corners and 30 slow samples) are most of it; the 60 ac runs over mismatch
 at slow and at fast with 1.08 V and the model bench's samples at four corners came with the
-capacitance rows. On a 2-core machine the same CPU time would take about 50 minutes. The cal and top benches give the analog part back ngspice's
+capacitance rows. On a 2-core machine the same CPU time would take about an hour. The run
+before took 98 CPU-minutes. A cal run at tt took 190 CPU-seconds with the earlier OTA1 and with
+the present one, run side by side with `signoff sim`, so the rise is not the circuit's, and the
+104 CPU-seconds of c8afa71's cal run was not reached again on this machine. The cal and top benches give the analog part back ngspice's
 usual truncation-error control, and the cal bench runs its clock only around the calibration
 (doc/failures.rst).
 
