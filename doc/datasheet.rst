@@ -79,30 +79,30 @@ bcs, 1.32 V, 85 C). OTA2 is simulated from its extracted layout and the other bl
 schematics with estimated wire loads. "Samples" are the 30 fixed-seed mismatch samples, at slow for
 the offsets and at tt, slow and fast with 1.08 V for the capacitance.
 
-===========================================  ======  ======  ======  ========  =================
-Parameter                                    Min     Typ     Max     Unit      Source
-===========================================  ======  ======  ======  ========  =================
-Equivalent capacitance at 100 kHz            445.4   499.9   542.5   pF        ac, 3 corners
-Equivalent capacitance, fast at 1.08 V       440.7                   pF        ac
-Equivalent capacitance, samples at tt        486.1           520.0   pF        ac, 30 samples
-Equivalent capacitance, samples at slow      521.1           565.5   pF        ac, 30 samples
-Equivalent capacitance, samples, fast 1.08V  429.9           456.8   pF        ac, 30 samples
-Admittance phase, 20 kHz to 200 kHz          83.3            89.2    deg       ac, 3 corners
-Port conductance near DC                     0.44    0.67    0.67    uS        ac, 3 corners
-Supply rejection, 20 kHz to 200 kHz          33.0    37.3    41.3    dB        psrr, 3 corners
-Multiplication factor k                      86.2    88.5    88.5              ota2, model
-OTA2 follower gain A_vf                      0.950   0.972   0.976             ota2, model
-k mismatch sigma, 30 samples                 1.34    1.51    1.93    %         model
-Projected Ceq yield, 425 to 575 pF           99.84   100     100     %         model
-Port offset current after trim, samples      0.07            20.9    nA        cal, 30 samples
-Port offset current after trim, corners      5.7     15.4    15.4    nA        cal, 3 corners
-Port offset current before trim, samples     1.3             1546    nA        cal, 30 samples
-Calibration time                                     330             cycles    cal, 3 corners
-Supply current after calibration             228     269     299     uA        cal, 3 corners
-OTA1 loop phase margin, worst port case      57.9    60.7    60.7    deg       loop, 3 corners
-Port noise current at 100 kHz (estimate)     25.9    34.2    43.4    pA/rtHz   noise, 3 corners
-DAC nodes on supply ramps, 0.1 to 100 us     -86             +22     mV        dac_startup, 3 corners
-===========================================  ======  ======  ======  ========  =================
+=======================================================  ======  ======  ======  ========  =================
+Parameter                                                Min     Typ     Max     Unit      Source
+=======================================================  ======  ======  ======  ========  =================
+Equivalent capacitance at 100 kHz                        445.4   499.9   542.5   pF        ac, 3 corners
+Equivalent capacitance, fast at 1.08 V                   440.7                   pF        ac
+Equivalent capacitance, samples at tt                    486.1           520.0   pF        ac, 30 samples
+Equivalent capacitance, samples at slow                  521.1           565.5   pF        ac, 30 samples
+Equivalent capacitance, samples, fast 1.08V              429.9           456.8   pF        ac, 30 samples
+Admittance phase, 20 kHz to 200 kHz                      83.3            89.2    deg       ac, 3 corners
+Port conductance near DC                                 0.44    0.67    0.67    uS        ac, 3 corners
+Supply rejection, 20 kHz to 200 kHz                      33.0    37.3    41.3    dB        psrr, 3 corners
+Multiplication factor k                                  86.2    88.5    88.5              ota2, model
+OTA2 follower gain A_vf                                  0.950   0.972   0.976             ota2, model
+k mismatch sigma, 30 samples                             1.34    1.51    1.93    %         model
+Projected Ceq yield, 425 to 575 pF                       99.84   100     100     %         model
+Port offset current after trim, port at VDD/2, samples   0.07            20.9    nA        cal, 30 samples
+Port offset current after trim, port at VDD/2, corners   5.7     15.4    15.4    nA        cal, 3 corners
+Port offset current before trim, port at VDD/2, samples  1.3             1546    nA        cal, 30 samples
+Calibration time                                                 330             cycles    cal, 3 corners
+Supply current after calibration                         228     269     299     uA        cal, 3 corners
+OTA1 loop phase margin, worst port case                  57.9    60.7    60.7    deg       loop, 3 corners
+Port noise current at 100 kHz (estimate)                 25.9    34.2    43.4    pA/rtHz   noise, 3 corners
+DAC nodes on supply ramps, 0.1 to 100 us                 -86             +22     mV        dac_startup, 3 corners
+=======================================================  ======  ======  ======  ========  =================
 
 k and A_vf are printed by the ota2 bench on the extracted OTA2 at tt, slow and fast and by the
 model bench at fast with 1.08 V, which sets the minimum (k 88.5 at tt, 87.7 at slow, 87.2 at fast
@@ -111,7 +111,9 @@ and the yield projection are the model bench's, from 30 fixed-seed samples of OT
 tt, slow, fast and fast with 1.08 V; the sigma is largest at slow, and the yield smallest there.
 
 The phase limit of the specification is 90 deg within 10 deg, and the capacitance limit 500 pF
-within 15%. The offset after trim must stay under 40 nA. The supply rejection is the port's
+within 15%. The offset after trim must stay under 40 nA with the port at VDD/2. Away from VDD/2
+the offset moves by the port conductance near DC times the distance, for example by 0.44 uS times
+40 mV, about 17 nA, at slow. The supply rejection is the port's
 short-circuit current per volt of supply ripple against w Ceq, the current that 500 pF itself
 carries per volt, with the bench's 10 kohm source taken out; 30 dB is the project's row. The DAC
 row gives the lowest node and the highest above VDD over every node of the DAC and ramps of 0.1,

@@ -8,8 +8,9 @@ core current appears across R, and OTA2 impresses that voltage on R_k with two f
 voltage followers and returns k times the core current to the port. So Ceq = C (1 + k) with
 k = 2 A_vf R / R_k, which holds over process and temperature because R and R_k are matched rhigh
 units. Because X is quiet, supply ripple reaches the port at least 33 dB under what the 500 pF
-itself carries from 20 to 200 kHz, so the port behaves like a capacitor to ground. At every start-up
-an 8-bit SAR trims the port's offset current.
+itself carries from 20 to 200 kHz at the tt, slow and fast corners, so there the port behaves like
+a capacitor to ground. With fast devices when cold the rejection falls below 30 dB. At every
+start-up an 8-bit SAR trims the port's offset current.
 
 ```
  PORT ─┬─[S_core: T-switch, middle to VMID when open]── CT ══ C 5p ══ X ─────┐
