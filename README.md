@@ -44,7 +44,7 @@ start-up an 8-bit SAR trims the port's offset current.
 
 The datasheet (doc/datasheet.rst) gives every figure, the plots, the model's yield projection and
 the limits of the design. The main rows from `signoff run signoff/cedcap.toml` inside
-`bash .ci/run` on a clean clone of commit 1ef151b are
+`bash .ci/run` on a clean clone of commit 0dc5704 are
 below. OTA2 is simulated from its extracted layout and the other blocks from their schematics
 with estimated wire loads, at tt (1.2 V, 27 C), slow (ss, res and cap wcs, 1.08 V, -40 C) and fast
 (ff, bcs, 1.32 V, 85 C).
@@ -70,8 +70,8 @@ with estimated wire loads, at tt (1.2 V, 27 C), slow (ss, res and cap wcs, 1.08 
 
 That run ended SIGNOFF PASS for ota2.toml and SIGNOFF OPEN for cedcap.toml: every row passed
 except the two headroom rows, which are on signoff/pending with their figures, and all four
-planted faults were caught. The clone lay outside the folder that holds the locked limits, so
-signoff's lock check did not apply in that run. The supply rejection and DAC rows are the
+planted faults were caught. The clone lay beside the shared folder, so signoff's lock check
+compared both locked files and passed. The supply rejection and DAC rows are the
 project's own, from the psrr and dac_startup benches. OTA1's gain-bandwidth row sits at slow
 alone, so its tt and fast figures are the model bench's OTA1 run. The headroom, k-spread and
 k-sigma figures are unchanged from the run before, since OTA2 is.
@@ -114,22 +114,23 @@ is the user and system time of `bash .ci/run` and its children, from /usr/bin/ti
 
 | Run | Time |
 |---|---|
-| cal, one corner or sample (52.2 us of transient) | about 2.5 minutes with eight runs at once |
-| top, one corner (52.5 us of transient) | about 3.3 minutes with eight runs at once |
+| cal, one corner or sample (52.2 us of transient) | about 2.8 minutes with eight runs at once |
+| top, one corner (52.5 us of transient) | about 3.9 minutes with eight runs at once |
 | model bench, one corner | about 1 minute |
 | OpenROAD flow of the logic | about 70 seconds on 2 cores |
 | signoff/ota2.toml (DRC, LVS, extraction, gm at three corners, the layout fault) | under 1 minute |
 | psrr bench, one corner (two ac sweeps) | about 4 seconds |
 | dac_startup bench, one corner (four ramps) | about 9 seconds |
-| spec check of signoff/cedcap.toml, every bench and sample | 1032 s wall |
-| whole CI (`bash .ci/run`), 8 cores | 18 min 18 s wall, 125 CPU-minutes |
+| spec check of signoff/cedcap.toml, every bench and sample | 1150 s wall |
+| whole CI (`bash .ci/run`), 8 cores | 20 min 13 s wall, 140 CPU-minutes |
 
 The 33 cal runs (three corners and 30 slow samples) are most of it; the 60 ac runs over mismatch
 at slow and at fast with 1.08 V and the model bench's samples at four corners came with the
-capacitance rows. On a 2-core machine the same CPU time would take about an hour. The run
-before took 98 CPU-minutes. A cal run at tt took 190 CPU-seconds with the earlier OTA1 and with
-the present one, run side by side with `signoff sim`, so the rise is not the circuit's, and the
-104 CPU-seconds of c8afa71's cal run was not reached again on this machine. The cal and top benches give the analog part back ngspice's
+capacitance rows. On a 2-core machine the same CPU time would take about 70 minutes. The CI run
+of 1ef151b, with the same circuit and the same figures, took 125 CPU-minutes, and the one before
+the present OTA1 98. A cal run at tt took 190 CPU-seconds with the earlier OTA1 and with the
+present one, run side by side with `signoff sim`, so the rise is the machine's, not the
+circuit's, and the 104 CPU-seconds of c8afa71's cal run was not reached again. The cal and top benches give the analog part back ngspice's
 usual truncation-error control, and the cal bench runs its clock only around the calibration
 (doc/failures.rst).
 
