@@ -257,4 +257,4 @@ Found in the project's own runs
      - The ota1 bench read the gain-bandwidth at the 0 dB crossing. It was 37.6 MHz at slow.
      - low
      - Faster pair, 0.59 pF Miller capacitor, 60 uA second stage, rppd nulling resistor.
-     - ota1_gbw 41.8 MHz at slow (CI), loop at least 51.2 deg.
+     - ota1_gbw 41.8 MHz at slow (CI), loop 51.2 deg or more at the crossings.
