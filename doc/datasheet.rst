@@ -255,7 +255,8 @@ Limits of the design
 * k's mismatch sigma is 1.34 to 1.93%, above the 1.0% aimed at (signoff/pending); larger copies
   and mirror cost OTA2's bandwidth and OTA1's loop margin.
 * The trim corrects the offset at start-up only. DC current drawn from X reaches the port as
-  k I_X after the trim, up to 4.9 nA at fast (ota1, ota2 and sw benches).
+  k I_X after the trim, up to 4.9 nA at fast (ota1 and sw benches by ``signoff sim`` on the
+  schematic, ota2 from the CI run on the extracted OTA2, magnitudes added).
 * The trim DAC's source nodes are held by RST during the supply ramp, while the long sources'
   channels form. RST must therefore be high from the start of the ramp, as the reset pin's
   description asks, and stay high at least 12 us after VDD is up so that the DAC's gate line and

@@ -58,7 +58,7 @@ with estimated wire loads, at tt (1.2 V, 27 C), slow (ss, res and cap wcs, 1.08 
 | k = 2 A_vf R / R_k, ota2 bench (fast: also at 1.08 V, model bench) | within 1.5% of tt (project) | 88.47 | 87.67 | 87.23, 86.18 |
 | Admittance phase, 20 to 200 kHz | 80 to 100 deg | 85.7 to 89.0 | 83.3 to 89.0 | 87.3 to 89.2 |
 | Supply rejection, 20 to 200 kHz | at least 30 dB (project) | 37.3 | 41.3 | 33.0 |
-| OTA1 gain-bandwidth, DC gain times the -3 dB frequency (tt and fast: model bench) | at least 40 MHz at slow | 39.5 | 41.8 | 38.3 |
+| OTA1 gain-bandwidth, DC gain times the -3 dB frequency (tt and fast: the model bench's OTA1 block run, schematic) | at least 40 MHz at slow | 39.5 | 41.8 | 38.3 |
 | OTA1 loop phase margin, worst port case | at least 50 deg | 60.7 | 57.9 | 58.3 |
 | Headroom of OTA2's devices in k's path | at least 100 mV (project, open) | -92 | -64 | -181 |
 | Port offset after trim, port at VDD/2, 30 samples | at most 40 nA | | 0.07 to 20.9 | |
